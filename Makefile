@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all run test sequencer unit logic headroom clean
+
+all: sequencer
+
+# gate-level view of the wake-up sequencer
+sequencer: cells/sequencer.spice
+
+build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
+
+cells/sequencer.spice: build/sequencer/sequencer.json scripts/spice_from_netlist.py
+	$(PYTHON) scripts/spice_from_netlist.py build/sequencer/sequencer.json -o $@
+
+# main figures at one corner
+run: sequencer
+	signoff sim signoff/hueline.toml ac --corner $(CORNER)
+	signoff sim signoff/hueline.toml function --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: sequencer
+	bash scripts/logic_bench.sh
+
+headroom:
+	$(PYTHON) scripts/headroom.py --corner tt
+	$(PYTHON) scripts/headroom.py --corner ss_cold
+
+# everything from source, then sign-off of every configuration
+test: sequencer unit
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from fractions import Fraction
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def read_table(path):
+    """Columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = [name.lower() for name in lines[0][1].split()]
+    if is_number(names[0]):
+        raise MeasureError(f"{path} has no line of names (wrdata needs 'set wr_vecnames')")
+    rows = []
+    for number, line in lines[1:]:
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(words)} values under {len(names)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number in '{line.strip()[:60]}'") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: the first column ({names[0]}) runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name, path="the file"):
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"no column {name} in {path} (it has {', '.join(table)})")
+
+
+def resample(time, values, start, stop, count):
+    """Uniform samples on [start, stop), endpoint excluded so that whole periods stay coherent."""
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s does not fit in the record "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    grid = start + (stop - start) * np.arange(count) / count
+    return grid, np.interp(grid, time, values)
+
+
+def amplitude(grid, values, freq):
+    """Amplitude at freq by coherent DFT, the window holding whole periods of freq."""
+    phase = 2 * np.pi * freq * (grid - grid[0])
+    values = values - values.mean()
+    return 2 * abs(np.sum(values * np.exp(-1j * phase))) / len(values)
+
+
+def sample_count(window, highest):
+    return max(4096, int(math.ceil(window * highest * 64)))
+
+
+def common_period(freqs):
+    rationals = [Fraction(repr(float(freq))).limit_denominator(10**6) for freq in freqs]
+    if any(freq <= 0 for freq in rationals):
+        raise MeasureError("frequencies must be positive")
+    denominator = math.lcm(*(freq.denominator for freq in rationals))
+    step = math.gcd(*(int(freq * denominator) for freq in rationals))
+    return denominator / step
+
+
+def decibels(top, bottom, what):
+    if not (top > 0 and bottom > 0):
+        raise MeasureError(f"{what} has no level in dB ({top:.6g} over {bottom:.6g})")
+    return 20 * math.log10(top / bottom)
+
+
+def hd3(time, plus, minus, freq, periods):
+    if periods < 1:
+        raise MeasureError("--periods must be at least 1")
+    stop = time[-1]
+    start = stop - periods / freq
+    grid, vod = resample(time, plus - minus, start, stop, sample_count(periods / freq, 3 * freq))
+    first, third = amplitude(grid, vod, freq), amplitude(grid, vod, 3 * freq)
+    return {"hd3_dbc": decibels(third, first, "the third harmonic"),
+            "vod_pp_mv": 2e3 * first}
+
+
+def tone_window(time, start, freqs):
+    period = common_period(freqs)
+    whole = math.floor((time[-1] - start) / period * (1 + 1e-9))
+    if start < time[0] or whole < 1:
+        raise MeasureError(f"no whole common period ({period:.6g} s) fits between {start:.6g} s "
+                           f"and the end of the record ({time[-1]:.6g} s)")
+    return start, start + whole * period
+
+
+def tones(time, plus, minus, freqs, start):
+    begin, end = tone_window(time, start, freqs)
+    grid, vod = resample(time, plus - minus, begin, end, sample_count(end - begin, max(freqs)))
+    a1, a2 = (amplitude(grid, vod, freq) for freq in freqs)
+    return {"rejection_db": decibels(a1, a2, "the first tone"), "a1_mv": 1e3 * a1, "a2_mv": 1e3 * a2}
+
+
+def iip3(time, plus, minus, in_plus, in_minus, freqs, start):
+    first, second = freqs
+    products = (2 * first - second, 2 * second - first)
+    if min(products) <= 0:
+        raise MeasureError("the third-order products of these tones fall at or below 0 Hz")
+    begin, end = tone_window(time, start, [*freqs, *products])
+    count = sample_count(end - begin, max(*freqs, *products))
+    grid, vod = resample(time, plus - minus, begin, end, count)
+    _, vid = resample(time, in_plus - in_minus, begin, end, count)
+
+    # the smaller tone at either port and the larger product, so the figure errs low
+    fundamental = min(amplitude(grid, vod, freq) for freq in freqs)
+    product = max(amplitude(grid, vod, freq) for freq in products)
+    level = min(amplitude(grid, vid, freq) for freq in freqs) / math.sqrt(2)
+    im3 = decibels(product, fundamental, "the third-order product")
+    return {"iip3_dbv": decibels(level, 1.0, "the input tone") - im3 / 2, "im3_dbc": im3}
+
+
+def rising(time, values, threshold, after=None):
+    """Times where values cross threshold upwards, interpolated, optionally only after a time."""
+    below = values < threshold
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    return crossings if after is None else crossings[crossings > after]
+
+
+def settle(time, en, ready, plus, minus, threshold, tail):
+    edges = rising(time, en, threshold)
+    if not len(edges):
+        raise MeasureError(f"en never rises through {threshold} V")
+    enabled = edges[0]
+    early = rising(time, ready, threshold)
+    if len(early) and early[0] <= enabled:
+        raise MeasureError("ready rises before en")
+    if np.interp(enabled, time, ready) >= threshold:
+        raise MeasureError("ready is already high when en rises")
+    later = rising(time, ready, threshold, after=enabled)
+    if not len(later):
+        raise MeasureError(f"ready never rises through {threshold} V after en")
+    done = later[0]
+
+    if tail <= 0:
+        raise MeasureError("--tail must be positive")
+    vod = plus - minus
+    _, end = resample(time, vod, time[-1] - tail, time[-1], sample_count(tail, 0))
+    after = np.append(vod[time > done], np.interp(done, time, vod))
+    return {"t_ready_ns": 1e9 * (done - enabled), "error_mv": 1e3 * np.abs(after - end.mean()).max()}
+
+
+def frequencies(text):
+    try:
+        values = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not two frequencies such as 4e6,5e6") from None
+    if len(values) != 2:
+        raise argparse.ArgumentTypeError(f"'{text}' is not two frequencies such as 4e6,5e6")
+    return values
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="measure.py", description="Figures from ngspice wrdata waveforms.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def command(name, *extra):
+        sub = commands.add_parser(name)
+        sub.add_argument("file")
+        sub.add_argument("--plus", required=True)
+        sub.add_argument("--minus", required=True)
+        for flags, options in extra:
+            sub.add_argument(*flags, required=True, **options)
+
+    command("hd3", (["--freq"], {"type": float}), (["--periods"], {"type": int}))
+    command("tones", (["--freqs"], {"type": frequencies}), (["--start"], {"type": float}))
+    command("iip3", (["--in-plus"], {}), (["--in-minus"], {}), (["--freqs"], {"type": frequencies}),
+            (["--start"], {"type": float}))
+    command("settle", (["--en"], {}), (["--ready"], {}), (["--threshold"], {"type": float}),
+            (["--tail"], {"type": float}))
+    return top
+
+
+def run(arguments):
+    table = read_table(arguments.file)
+    time = next(iter(table.values()))
+
+    def get(name):
+        return column(table, name, arguments.file)
+
+    plus, minus = get(arguments.plus), get(arguments.minus)
+    if arguments.command == "hd3":
+        return hd3(time, plus, minus, arguments.freq, arguments.periods)
+    if arguments.command == "tones":
+        return tones(time, plus, minus, arguments.freqs, arguments.start)
+    if arguments.command == "iip3":
+        return iip3(time, plus, minus, get(arguments.in_plus), get(arguments.in_minus),
+                    arguments.freqs, arguments.start)
+    return settle(time, get(arguments.en), get(arguments.ready), plus, minus,
+                  arguments.threshold, arguments.tail)
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        figures = run(arguments)
+        bad = [name for name, value in figures.items() if not math.isfinite(value)]
+        if bad:
+            raise MeasureError(f"{', '.join(bad)} came out as NaN")
+    except MeasureError as error:
+        print(f"measure.py {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

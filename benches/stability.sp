@@ -1,0 +1,52 @@
+hueline loop gain of each super source follower, broken in place at the follower's source
+.include ../cells/biquad1.spice
+.include ../cells/biquad2.spice
+.include ../cells/hueline.spice
+.include supply.inc
+.include core.inc
+.include drive.inc
+
+* hueline_core with the p-side follower sources of both sections brought out to probes
+xmux pd_b en1 en2 byp tst clamp fc pd_a pd_ab en1_a en1_ab en2_a en2_ab fc_a fc_ab polep polen out1p out1n
++ outp outn vdda vddd 0 testmux
+xbias iref pd_a pd_ab en1_a en1_ab en2_a en2_ab fc_a fc_ab nb1 nb2 pb2 pc2 vdda 0 bias
+xpole inp inn polep polen 0 pole
+xbq1 polep polen out1p out1n sen1p out1n nb1 en1_a en1_ab vdda 0 biquad1
+xbq2 out1p out1n outp outn sen2p outn nb2 pb2 pc2 en2_a en2_ab vdda 0 biquad2
+
+* middlebrook double injection: series voltage, then shunt current
+vprobe1 out1p sen1p dc 0 ac 0
+iprobe1 0 sen1p dc 0 ac 0
+vprobe2 outp sen2p dc 0 ac 0
+iprobe2 0 sen2p dc 0 ac 0
+
+.control
+alter vprobe1 acmag=1
+alter vprobe2 acmag=1
+ac dec 40 1meg 20g
+let tv1 = -v(out1p) / v(sen1p)
+let tv2 = -v(outp) / v(sen2p)
+alter vprobe1 acmag=0
+alter vprobe2 acmag=0
+alter iprobe1 acmag=1
+alter iprobe2 acmag=1
+ac dec 40 1meg 20g
+let ti1 = -i(vprobe1) / (i(vprobe1) + 1)
+let ti2 = -i(vprobe2) / (i(vprobe2) + 1)
+let t1 = (ac1.tv1 * ti1 - 1) / (ac1.tv1 + ti1 + 2)
+let t2 = (ac1.tv2 * ti2 - 1) / (ac1.tv2 + ti2 + 2)
+let t1db = db(t1)
+let t2db = db(t2)
+let t1ph = 180 / pi * ph(t1)
+let t2ph = 180 / pi * ph(t2)
+meas ac ph1 find t1ph when t1db=0 fall=1
+meas ac ph2 find t2ph when t2db=0 fall=1
+meas ac fc1 when t1db=0 fall=1
+meas ac fc2 when t2db=0 fall=1
+let pm_bq1_deg = 180 + ph1
+let pm_bq2_deg = 180 + ph2
+let dc_loop_gain_bq1_db = t1db[0]
+let dc_loop_gain_bq2_db = t2db[0]
+print pm_bq1_deg pm_bq2_deg fc1 fc2 dc_loop_gain_bq1_db dc_loop_gain_bq2_db
+.endc
+.end

@@ -1,0 +1,52 @@
+* bias lines of hueline from iref
+.subckt bias iref pd_a pd_ab en1_a en1_ab en2_a en2_ab fc_a fc_ab nb1 nb2 pb2 pc2 vdda vss
+* bias units: nfet 8/0.5 and pfet 8/0.5 at 10 uA; every current source in the filter is a multiple
+xm0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs0 iref pd_ab vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pmos reference
+xm1 pref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 pref pref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1 pref pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nb1: biquad1 sinks, 10 uA, plus 80 uA during fast-charge
+xm3 n1 pref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2 nb1 en1_ab n1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs3 nb1 en1_ab vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 b1 pref vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=66.32 ps=66.32
+xs4 c1 fc_ab b1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs5 nb1 en1_ab c1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* nb2: biquad2 tails, same as nb1
+xm6 n2 pref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs6 nb2 en2_ab n2 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm7 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs7 nb2 en2_ab vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm8 b2 pref vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=66.32 ps=66.32
+xs8 c2 fc_ab b2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs9 nb2 en2_ab c2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pb2: biquad2 sources, 20 uA, plus 160 uA during fast-charge because the line carries about 7 pf of gates
+xm9 p3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=16.58 ps=16.58
+xs10 pb2 en2_a p3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10 pb2 pb2 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=16.58 ps=16.58
+xs11 pb2 en2_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 b3 iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=132.6 ps=132.6
+xs12 c3 fc_a b3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs13 pb2 en2_a c3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pc2: cascode gate one cascode vsg below vdda - 10 uA * 25k, which puts the folding
+* sources' drains 0.25 v under vdda at every corner
+xm12 p4 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs14 pc2 en2_a p4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm13 pc2 pc2 r4 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr4 vdda r4 vss sky130_fd_pr__res_high_po w=0.35 l=24.2
+xs15 pc2 en2_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+cw1 nb1 vss 50f
+cw2 nb2 vss 50f
+cw3 pb2 vss 50f
+cw4 pc2 vss 20f
+.ends bias
