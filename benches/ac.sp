@@ -16,7 +16,7 @@ xdut inp inn outp outn iref pd_b en1 en2 byp tst clamp fc vdda vddd 0 hueline_co
 .control
 ac dec 50 100k 1g
 let hdb = db(v(outp) - v(outn))
-meas ac g0 find hdb at=100k
+let g0 = hdb[0]
 let rel = hdb - g0
 meas ac f3db when rel=-3 fall=1
 meas ac a100 find rel at=100meg

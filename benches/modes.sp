@@ -17,6 +17,7 @@ alterparam tm=2
 reset
 op
 let tm2_shift_mv = abs(v(xdut.out1p) - v(xdut.polep)) * 1e3
-print op1.tm1_shift_mv tm2_shift_mv
+let tm1_shift_mv = op1.tm1_shift_mv
+print tm1_shift_mv tm2_shift_mv
 .endc
 .end

@@ -14,6 +14,13 @@ xpole inp inn polep polen 0 pole
 xbq1 polep polen out1p out1n sen1p out1n nb1 en1_a en1_ab vdda 0 biquad1
 xbq2 out1p out1n outp outn sen2p outn nb2 pb2 pc2 en2_a en2_ab vdda 0 biquad2
 
+* the sallen-key loops are opened at ac by holding each gain stage's input, so that the break
+* measures the local loop alone; the operating point is untouched
+choldb1p xbq1.bp 0 1u
+choldb1n xbq1.bn 0 1u
+choldb2p xbq2.bp 0 1u
+choldb2n xbq2.bn 0 1u
+
 * middlebrook double injection: series voltage, then shunt current
 vprobe1 out1p sen1p dc 0 ac 0
 iprobe1 0 sen1p dc 0 ac 0

@@ -23,9 +23,9 @@ xs3n gn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xs4p xp en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs4n xn en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dominant pole of the local loop on m1's drain: without it the loop has under 40 degrees of phase margin
-xcxp xp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
-xcxn xn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
+* 10 pf on m1's drain makes it the dominant pole of the local loop; 2 pf left 13 degrees at ss -40 c
+xcxp xp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=124.4
+xcxn xn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=124.4
 
 * wire loads; m1's p-well to deep n-well junction sits on the sense node
 cwp outp vss 30f

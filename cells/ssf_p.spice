@@ -23,6 +23,10 @@ xs3n gn en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xs4p xp en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs4n xn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* 2 pf dominant pole on m1's drain for 55 degrees at ss -40 c
+xcxp xp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
+xcxn xn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
+
 * wire loads; m1's n-well to substrate junction sits on the sense node
 cwp outp vss 30f
 cwn outn vss 30f
