@@ -1,5 +1,5 @@
 * first sallen-key section, q 0.618, loaded by the input pole
-.subckt biquad1 inp inn outp outn senp senn nb en en_b vdda vss
+.subckt biquad1 inp inn outp outn senp senn nb en en_b park vdda vss
 * r1 = r2 = 2k
 xr1p inp ap vss sky130_fd_pr__res_high_po w=0.35 l=1.04
 xr1n inn an vss sky130_fd_pr__res_high_po w=0.35 l=1.04
@@ -13,7 +13,7 @@ xc2p bp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=39.58
 xc2n bn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=39.58
 
 xgain bp bn gp gn nb vdda vss gain1
-xssf gp gn outp outn senp senn nb en en_b vdda vss ssf_p
+xssf gp gn outp outn senp senn nb en en_b park vdda vss ssf_p
 
 * wire loads
 cwap ap vss 20f

@@ -4,7 +4,7 @@ xmux pd_b en1 en2 byp tst clamp fc pd_a pd_ab en1_a en1_ab en2_a en2_ab fc_a fc_
 + outp outn vdda vddd vss testmux
 xbias iref pd_a pd_ab en1_a en1_ab en2_a en2_ab fc_a fc_ab nb1 nb2 pb2 pc2 vdda vss bias
 xpole inp inn polep polen vss pole
-xbq1 polep polen out1p out1n out1p out1n nb1 en1_a en1_ab vdda vss biquad1
+xbq1 polep polen out1p out1n out1p out1n nb1 en1_a en1_ab en2_a vdda vss biquad1
 xbq2 out1p out1n outp outn outp outn nb2 pb2 pc2 en2_a en2_ab vdda vss biquad2
 .ends hueline_core
 

@@ -13,11 +13,10 @@ xm2p outp gp vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=1
 xm2n outn gn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=102.9 ps=102.9
 
 * loop switch: off, it parks m2's gate at vss and m1's drain at vdda, so m1's drain junction never
-* forward-biases into its p-well when the test switch drives the pins in mode 1
+* forward-biases into its p-well when the test switch drives the pins in mode 1. m1's drain sits near
+* 0.7 v, so an nmos alone passes it, and a pmos there would leak 6 ua in power-down at ff 125 c
 xs1p xp en gp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
-xs2p xp en_b gp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
 xs1n xn en gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
-xs2n xn en_b gn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
 xs3p gp en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3n gn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs4p xp en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
