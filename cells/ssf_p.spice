@@ -15,12 +15,11 @@ xm2n outn gn vdda vdda sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=40 ad=278.4 as=27
 
 * loop switch: off, it parks m2's gate at vdda, and in mode 2 (park high) m1's drain at vss, so m1's
 * drain junction never forward-biases into its well when the bypass drives out1. m1's drain floats in
-* power-down, because a tie there lets m2 and m1 leak 3.6 ua each at ff 125 c. the switch pmos is
-* 0.5 um long for the same reason
+* power-down, because a tie there lets m2 and m1 leak 3.6 ua each at ff 125 c
 xs1p xp en gp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
-xs2p xp en_b gp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
+xs2p xp en_b gp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
 xs1n xn en gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
-xs2n xn en_b gn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
+xs2n xn en_b gn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
 xs3p gp en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3n gn en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs4p xp en_b kp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
