@@ -22,7 +22,32 @@ pMOS, the second nMOS, and each has its input device in a well of its own tied t
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/hueline.toml`
+at the typical corner (tt, 27 C, 1.8 V). The last column gives the worst of tt, ss_cold and ff_hot where the row
+holds at every corner. The bench named is the deck in `benches/` that printed the figure.
+
+| Row | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| -3 dB corner | 20 to 31 MHz | 24.82 MHz | 21.40 MHz (ss_cold) | ac |
+| passband peaking | at most 1.0 dB | 0.013 dB | 0.038 dB (ss_cold) | ac |
+| attenuation at 100 MHz | at least 40 dB | 53.3 dB | 52.6 dB (ff_hot) | ac |
+| HD3, 400 mVpp out, 4 MHz | at most -40 dBc | -48.9 dBc | -44.4 dBc (ff_hot) | hd3 |
+| output noise, 10 kHz to 100 MHz | at most 500 uVrms | 1067 uVrms, missed | 1130 uVrms (ff_hot) | noise |
+| wake-up, EN to READY | at most 400 ns | 343.1 ns | 343.2 ns (ss_cold) | wakeup |
+| settled at READY, 5 mismatch samples | at most 5 mV | 0.45 mV | 0.77 mV (ss_cold) | wakeup |
+| power | at most 7 mW | 4.56 mW | (tt only) | power |
+| power-down VDDA current | at most 5 uA | (ff_hot only) | 0.48 uA (ff_hot) | pdown |
+| 4 MHz over 100 MHz tone, woken by the sequencer | at least 40 dB | 53.4 dB | 52.7 dB (ff_hot) | function |
+| phase margin, ssf_p loop | at least 45 deg | 55.4 deg | 53.9 deg (ss_cold) | stability |
+| phase margin, ssf_n loop | at least 45 deg | 63.9 deg | 51.0 deg (ss_cold) | stability |
+| model and test-mode corner | at most 5% | not built | | model |
+| untrimmed offset sigma (stretch) | at most 8 mV | 23.8 mV, missed | (tt only, 30 samples) | offset |
+| two-tone IIP3 (stretch) | at least 0 dBV | 5.8 dBV | (tt only) | iip3 |
+
+The sequencer's logic bench and reset test report 0 failures and 0 unknowns (Icarus, RTL and gate level), and
+its OpenROAD run on sky130hd has 0 violations and 0.649 ns and 0.16 ns of worst slack at the slow and fast
+corners. The run ends in SIGNOFF OPEN, because noise is missed and the model is not built, and both stand in
+`signoff/pending`.
 
 ## Tools
 
