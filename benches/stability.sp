@@ -44,16 +44,28 @@ let t1 = (ac1.tv1 * ti1 - 1) / (ac1.tv1 + ti1 + 2)
 let t2 = (ac1.tv2 * ti2 - 1) / (ac1.tv2 + ti2 + 2)
 let t1db = db(t1)
 let t2db = db(t2)
-let t1ph = 180 / pi * ph(t1)
-let t2ph = 180 / pi * ph(t2)
+let t1ph = 180 / pi * cph(t1)
+let t2ph = 180 / pi * cph(t2)
 meas ac ph1 find t1ph when t1db=0 fall=1
 meas ac ph2 find t2ph when t2db=0 fall=1
 meas ac fc1 when t1db=0 fall=1
 meas ac fc2 when t2db=0 fall=1
-let pm_bq1_deg = 180 + ph1
-let pm_bq2_deg = 180 + ph2
-let dc_loop_gain_bq1_db = t1db[0]
-let dc_loop_gain_bq2_db = t2db[0]
-print pm_bq1_deg pm_bq2_deg fc1 fc2 dc_loop_gain_bq1_db dc_loop_gain_bq2_db
+let loop_gain_1m_bq1_db = t1db[0]
+let loop_gain_1m_bq2_db = t2db[0]
+print fc1 fc2 loop_gain_1m_bq1_db loop_gain_1m_bq2_db
+
+* a return ratio that is not negative feedback at the first point prints no margin, so its row fails
+if abs(t1ph[0]) < 90
+  let pm_bq1_deg = 180 + ph1
+  print pm_bq1_deg
+else
+  echo loop 1 is not negative feedback at low frequency
+end
+if abs(t2ph[0]) < 90
+  let pm_bq2_deg = 180 + ph2
+  print pm_bq2_deg
+else
+  echo loop 2 is not negative feedback at low frequency
+end
 .endc
 .end
