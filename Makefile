@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all run test sequencer unit logic headroom clean
+.PHONY: all run test deps sequencer unit logic headroom clean
 
 all: sequencer
 
@@ -17,11 +17,18 @@ cells/sequencer.spice: build/sequencer/sequencer.json scripts/spice_from_netlist
 	$(PYTHON) scripts/spice_from_netlist.py build/sequencer/sequencer.json -o $@
 
 # main figures at one corner
-run: sequencer
+run: deps sequencer
 	signoff sim signoff/hueline.toml ac --corner $(CORNER)
 	signoff sim signoff/hueline.toml function --corner $(CORNER)
 
-unit:
+# python packages of the measurements, the model and the tests
+deps: build/.deps
+
+build/.deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy control pytest matplotlib
+	mkdir -p build && touch $@
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 logic: sequencer
