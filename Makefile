@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all run test deps sequencer unit logic headroom clean
+.PHONY: all run test deps sequencer unit logic headroom noise-table clean
 
 all: sequencer
 
@@ -34,9 +34,21 @@ unit: deps
 logic: sequencer
 	bash scripts/logic_bench.sh
 
+# saturation margins; a crossing moves the lock corners, for example
+# make headroom HEADROOM_CORNERS=tt AT="--temp 125 --vdd 1.62 --passives high"
+HEADROOM_CORNERS ?= tt ss_cold ff_hot
+AT ?=
 headroom:
-	$(PYTHON) scripts/headroom.py --corner tt
-	$(PYTHON) scripts/headroom.py --corner ss_cold
+	@set -e; for corner in $(HEADROOM_CORNERS); do $(PYTHON) scripts/headroom.py --corner $$corner $(AT); done
+
+# noise contributions by block at tt and ff_hot, rewrites doc/noise.rst
+# the schematic keeps each device's instance path, which the grouping by block needs
+NOISE_RUN = signoff sim signoff/hueline.toml noise_table --schematic --corner tt,ff_hot --out build/noise_table
+noise-table: deps
+	$(NOISE_RUN)
+	$(PYTHON) scripts/noise_table.py render tt=build/noise_table/spec/noise_table/tt/noise_devices.txt \
+	  ff_hot=build/noise_table/spec/noise_table/ff_hot/noise_devices.txt \
+	  --source "schematic of every block, $(NOISE_RUN)" -o doc/noise.rst
 
 # everything from source, then sign-off of every configuration
 test: sequencer unit

@@ -31,12 +31,10 @@ check_antennas -report_file $work/antenna.rpt
 exit
 TCL
 openroad -exit -no_init "$work/antenna.tcl" > "$work/antenna.log" 2>&1 || fail "antenna check failed, see $work/antenna.log"
-antenna=$(sed -nE 's/^\[INFO ANT-0002\] Found ([0-9]+) net violations\.$/\1/p' "$work/antenna.log")
-[ -n "$antenna" ] || fail "no antenna count in $work/antenna.log"
+antenna=$(python3 scripts/flow_reports.py antenna "$work/antenna.log") || fail "no antenna count"
 
 # the router writes one 'violation type' entry for each remaining violation
-[ -f "$reports/5_route_drc.rpt" ] || fail "$reports/5_route_drc.rpt is missing"
-drc=$(grep -c "violation type" "$reports/5_route_drc.rpt" || true)
+drc=$(python3 scripts/flow_reports.py drc "$reports/5_route_drc.rpt") || fail "no route violation count"
 
 # worst setup and hold at each corner alone, derates from the SDC
 slack() {
@@ -55,11 +53,7 @@ exit
 TCL
   sta -no_init -exit "$work/sta_$corner.tcl" > "$work/sta_$corner.log" 2>&1 \
     || fail "timing at the $corner corner failed, see $work/sta_$corner.log"
-  local setup hold
-  setup=$(sed -nE 's/^worst slack max (-?[0-9.]+)$/\1/p' "$work/sta_$corner.log")
-  hold=$(sed -nE 's/^worst slack min (-?[0-9.]+)$/\1/p' "$work/sta_$corner.log")
-  [ -n "$setup" ] && [ -n "$hold" ] || fail "no slack in $work/sta_$corner.log"
-  python3 -c "print(min($setup, $hold))"
+  python3 scripts/flow_reports.py slack "$work/sta_$corner.log" || fail "no slack at the $corner corner"
 }
 slow=$(slack slow sky130_fd_sc_hd__ss_n40C_1v60.lib)
 fast=$(slack fast sky130_fd_sc_hd__ff_n40C_1v95.lib)

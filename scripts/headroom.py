@@ -51,6 +51,23 @@ def corner(name, limits=LIMITS):
             "vddd": entry["params"]["vddd"], "res": entry.get("res", "nom"), "cap": entry.get("cap", "nom")}
 
 
+def crossing(settings, process=None, vdda=None, vddd=None, temp=None, passives=None):
+    """A lock corner moved to a crossing of process, supplies, temperature and passives."""
+    moved = dict(settings)
+    for key, value in (("process", process), ("vdda", vdda), ("vddd", vddd), ("temp", temp)):
+        if value is not None:
+            moved[key] = value
+    if passives is not None:
+        moved["res"] = moved["cap"] = passives
+    for key in ("vdda", "vddd"):
+        if not 1.0 <= moved[key] <= 2.2:
+            raise HeadroomError(f"{key} {moved[key]} V is outside the devices' range")
+    if moved != settings:
+        moved["name"] = (f"{settings['name']} moved to {moved['process']}, {moved['vdda']:g} V, {moved['temp']:g} C, "
+                         f"passives {moved['res']}")
+    return moved
+
+
 def section(path, name):
     """Cards of one .lib section, with nested sections written out and include paths made whole."""
     found = re.search(rf"^\.lib\s+{re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M | re.I)
@@ -321,7 +338,12 @@ def report(settings, vcms, search, devices, cases, results):
 
 def main(argv=None):
     options = argparse.ArgumentParser(description="Saturation margin of every conducting MOSFET of hueline_core.")
-    options.add_argument("--corner", default="tt")
+    options.add_argument("--corner", default="tt", help="a corner of the lock, the base of any crossing below")
+    options.add_argument("--process", choices=("tt", "ss", "ff", "sf", "fs"))
+    options.add_argument("--vdd", type=float, help="vdda in volts")
+    options.add_argument("--vddd", type=float)
+    options.add_argument("--temp", type=float, help="degrees C")
+    options.add_argument("--passives", choices=("nom", "high", "low"), help="res and cap together")
     options.add_argument("--vcm-low", type=float, default=0.8)
     options.add_argument("--vcm-high", type=float, default=1.0)
     options.add_argument("--cells", type=Path, default=ROOT / "cells")
@@ -329,7 +351,8 @@ def main(argv=None):
     arguments = options.parse_args(argv)
 
     try:
-        settings = corner(arguments.corner)
+        settings = crossing(corner(arguments.corner), arguments.process, arguments.vdd, arguments.vddd,
+                            arguments.temp, arguments.passives)
         head = netlist(settings, arguments.cells.resolve())
     except (HeadroomError, OSError) as error:
         print(f"headroom.py: {error}", file=sys.stderr)

@@ -190,3 +190,25 @@ def test_input_beyond_supply_fails():
     assert headroom.within(settings, "normal_peak-_0.8", -0.45) == -0.45
     with pytest.raises(HeadroomError, match="beyond the supply"):
         headroom.within(settings, "normal_peak+_0.8", 8.57)
+
+
+# crossings
+
+BASE = {"name": "tt", "process": "tt", "temp": 27, "vdda": 1.8, "vddd": 1.8, "res": "nom", "cap": "nom"}
+
+
+def test_crossing_moves_only_what_is_given():
+    moved = headroom.crossing(BASE, vdda=1.62, temp=125, passives="high")
+    assert (moved["process"], moved["vdda"], moved["vddd"], moved["temp"]) == ("tt", 1.62, 1.8, 125)
+    assert moved["res"] == moved["cap"] == "high"
+    assert moved["name"] != "tt" and BASE["temp"] == 27
+
+
+def test_crossing_without_changes_keeps_the_corner():
+    assert headroom.crossing(BASE) == BASE
+
+
+@pytest.mark.parametrize("supply", ["vdda", "vddd"])
+def test_crossing_refuses_a_supply_out_of_range(supply):
+    with pytest.raises(HeadroomError):
+        headroom.crossing(BASE, **{supply: 18})
