@@ -18,19 +18,21 @@ xm5 b1 pref vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 
 xs4 c1 fc_ab b1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs5 nb1 en1_ab c1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* nb2: biquad2 tails, same as nb1
-xm6 n2 pref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs6 nb2 en2_ab n2 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nb2: biquad2 tail, 80 ua mirrored from pb2, so the tail and the folding sources share one chain
+* and k2 does not follow the mismatch of two separate mirrors
+xm6 n2 pb2 vdda vdda sky130_fd_pr__pfet_01v8 w=38.4 l=0.5 nf=8 ad=11.14 as=11.14 pd=40.72 ps=40.72
+xs6 nb2 en2_ab n2 vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
+xm7 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=66.32 ps=66.32
 xs7 nb2 en2_ab vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm8 b2 pref vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=66.32 ps=66.32
 xs8 c2 fc_ab b2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs9 nb2 en2_ab c2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pb2: biquad2 sources, 20 uA, plus 160 uA during fast-charge because the line carries about 7 pf of gates
-xm9 p3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=16.58 ps=16.58
-xs10 pb2 en2_a p3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm10 pb2 pb2 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=16.58 ps=16.58
+* pb2: biquad2 sources, 160 ua through large devices for matching, plus 160 ua during fast-charge
+* because the line carries about 7 pf of gates
+xm9 p3 iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=132.6 ps=132.6
+xs10 pb2 en2_a p3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
+xm10 pb2 pb2 vdda vdda sky130_fd_pr__pfet_01v8 w=76.8 l=0.5 nf=8 ad=22.27 as=22.27 pd=79.12 ps=79.12
 xs11 pb2 en2_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm11 b3 iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=132.6 ps=132.6
 xs12 c3 fc_a b3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

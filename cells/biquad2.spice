@@ -1,23 +1,38 @@
 * second sallen-key section, q 1.618
 .subckt biquad2 inp inn outp outn senp senn nb pb pc en en_b vdda vss
-* r1 = r2 = 2k
-xr1p inp ap vss sky130_fd_pr__res_high_po w=0.35 l=1.04
-xr1n inn an vss sky130_fd_pr__res_high_po w=0.35 l=1.04
-xr2p ap bp vss sky130_fd_pr__res_high_po w=0.35 l=1.04
-xr2n an bn vss sky130_fd_pr__res_high_po w=0.35 l=1.04
+* r1 and r2: six 0.35 um strips of 12k in parallel, 2k each
+xr1pa inp ap vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1pb inp ap vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1pc inp ap vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1pd inp ap vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1pe inp ap vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1pf inp ap vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1na inn an vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1nb inn an vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1nc inn an vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1nd inn an vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1ne inn an vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr1nf inn an vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2pa ap bp vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2pb ap bp vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2pc ap bp vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2pd ap bp vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2pe ap bp vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2pf ap bp vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2na an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2nb an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2nc an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2nd an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2ne an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+xr2nf an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 
-* c1 5.54 pf and c2 1.11 pf, from an ac fit of the whole filter at tt
-xc1p ap outp sky130_fd_pr__cap_mim_m3_1 w=40 l=68.84
-xc1n an outn sky130_fd_pr__cap_mim_m3_1 w=40 l=68.84
-xc2p bp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=27.34
-xc2n bn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=27.34
+* c1 6.01 pf and c2 0.91 pf, solved for f0 24.8 mhz and q 1.618 with the measured k2 (1.067 at tt),
+* the output impedance of ssf_n, gain2's input admittance and ssf_p's source impedance
+xc1p ap outp sky130_fd_pr__cap_mim_m3_1 w=40 l=74.72
+xc1n an outn sky130_fd_pr__cap_mim_m3_1 w=40 l=74.72
+xc2p bp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=22.32
+xc2n bn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=22.32
 
 xgain bp bn gp gn nb pb pc vdda vss gain2
 xssf gp gn outp outn senp senn pb en en_b vdda vss ssf_n
-
-* wire loads
-cwap ap vss 20f
-cwan an vss 20f
-cwbp bp vss 20f
-cwbn bn vss 20f
 .ends biquad2
