@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all run test deps sequencer unit logic headroom clean
+.PHONY: all run test deps sequencer unit logic headroom layout picture clean
 
 all: sequencer
 
@@ -15,6 +15,18 @@ build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.tcl
 
 cells/sequencer.spice: build/sequencer/sequencer.json scripts/spice_from_netlist.py
 	$(PYTHON) scripts/spice_from_netlist.py build/sequencer/sequencer.json -o $@
+
+# biquad2 drawn from the kit's device generators, into build/layout
+layout: build/layout/biquad2.gds
+
+build/layout/biquad2.gds: layout/biquad2.tcl layout/run.sh
+	sh layout/run.sh
+
+# picture of the layout for the documents
+picture: doc/biquad2_layout.png
+
+doc/biquad2_layout.png: build/layout/biquad2.gds layout/picture.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/picture.py build/layout/biquad2.gds $@
 
 # main figures at one corner
 run: deps sequencer
@@ -39,7 +51,7 @@ headroom:
 	$(PYTHON) scripts/headroom.py --corner ss_cold
 
 # everything from source, then sign-off of every configuration
-test: sequencer unit
+test: sequencer layout unit
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	cat signoff/pending
 

@@ -14,10 +14,4 @@ xc2n bn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=27.34
 
 xgain bp bn gp gn nb pb pc vdda vss gain2
 xssf gp gn outp outn senp senn pb en en_b vdda vss ssf_n
-
-* wire loads
-cwap ap vss 20f
-cwan an vss 20f
-cwbp bp vss 20f
-cwbn bn vss 20f
 .ends biquad2

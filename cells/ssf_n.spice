@@ -25,12 +25,4 @@ xs4n xn en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * 10 pf on m1's drain makes it the dominant pole of the local loop; 2 pf left 13 degrees at ss -40 c
 xcxp xp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=124.4
 xcxn xn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=124.4
-
-* wire loads; m1's p-well to deep n-well junction sits on the sense node
-cwp outp vss 30f
-cwn outn vss 30f
-cwsp senp vss 60f
-cwsn senn vss 60f
-cwxp xp vss 10f
-cwxn xn vss 10f
 .ends ssf_n

@@ -1,4 +1,4 @@
-"""The loop-gain arithmetic of benches/stability.sp, run on loops whose answer is known."""
+"""The loop-gain arithmetic of the stability benches, run on loops whose answer is known."""
 
 import math
 import re
@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "stability.sp"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+DECK = BENCHES / "stability.sp"
+BLOCK_DECK = BENCHES / "biquad2_stability.sp"
 
 
-def control_block():
-    text = DECK.read_text()
+def control_block(deck=DECK):
+    text = deck.read_text()
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
@@ -42,9 +44,9 @@ def expected_margin(gain, poles):
     return 180 - math.degrees(math.atan(crossing / poles[0]) + math.atan(crossing / poles[1]))
 
 
-def run(tmp_path, netlist):
+def run(tmp_path, netlist, source=DECK):
     deck = tmp_path / "loops.sp"
-    deck.write_text("loop gain check\n" + netlist + control_block() + "\n.end\n")
+    deck.write_text("loop gain check\n" + netlist + control_block(source) + "\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
     values = {}
     for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
@@ -84,3 +86,15 @@ def test_missing_probe_fails(tmp_path):
     values, text = run(tmp_path, netlist + loop(2, "outp", "sen2p", 400, (1e6, 50e6)))
     assert "pm_bq1_deg" not in values
     assert re.search(r"(?i)error|no such|unknown", text)
+
+
+def test_block_bench_known_loop(tmp_path):
+    values, _ = run(tmp_path, loop("", "outp", "senp", 400, (1e6, 50e6)), BLOCK_DECK)
+    assert values["pm_deg"] == pytest.approx(expected_margin(400, (1e6, 50e6)), abs=1.0)
+    assert values["loop_gain_1m_db"] == pytest.approx(20 * math.log10(200 / math.sqrt(2)), abs=0.1)
+
+
+def test_block_bench_positive_feedback_prints_no_margin(tmp_path):
+    values, text = run(tmp_path, loop("", "outp", "senp", -400, (1e6, 50e6)), BLOCK_DECK)
+    assert "pm_deg" not in values
+    assert "not negative feedback" in text

@@ -1,0 +1,549 @@
+# biquad2 layout from the kit's device generators
+# run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/biquad2.tcl
+
+# devices of the flattened schematic: kind, size, terminals
+# mos: d g s b, with w and nf for the whole device (the generator takes w a finger); res: a b; mim: top bottom, with the total area
+set device {
+    m1    {nfet w 200 l 0.5 nf 20 d f1 g bp s s1 b vss}
+    m2    {nfet w 200 l 0.5 nf 20 d f2 g bn s s2 b vss}
+    m3    {nfet w 200 l 0.5 nf 20 d s1 g nb s vss b vss}
+    m4    {nfet w 200 l 0.5 nf 20 d s2 g nb s vss b vss}
+    m5    {pfet w 400 l 0.5 nf 40 d f1 g pb s vdda b vdda}
+    m6    {pfet w 400 l 0.5 nf 40 d f2 g pb s vdda b vdda}
+    m7    {pfet w 100 l 0.15 nf 10 d gn g pc s f1 b vdda}
+    m8    {pfet w 100 l 0.15 nf 10 d gp g pc s f2 b vdda}
+    m9    {nfet w 100 l 0.5 nf 10 d gn g gn s ln b ln}
+    m10   {nfet w 100 l 0.5 nf 10 d gp g gp s lp b lp}
+    m1p   {nfet w 200 l 0.5 nf 20 d xp g gp s senp b senp}
+    m1n   {nfet w 200 l 0.5 nf 20 d xn g gn s senn b senn}
+    m3p   {pfet w 400 l 0.5 nf 40 d xp g pb s vdda b vdda}
+    m3n   {pfet w 400 l 0.5 nf 40 d xn g pb s vdda b vdda}
+    m2p   {nfet w 100 l 0.15 nf 10 d outp g hp s vss b vss}
+    m2n   {nfet w 100 l 0.15 nf 10 d outn g hn s vss b vss}
+    s1p   {nfet w 20 l 0.15 nf 2 d xp g en s hp b vss}
+    s1n   {nfet w 20 l 0.15 nf 2 d xn g en s hn b vss}
+    s3p   {nfet w 2 l 0.15 nf 1 d hp g en_b s vss b vss}
+    s3n   {nfet w 2 l 0.15 nf 1 d hn g en_b s vss b vss}
+    s4p   {pfet w 2 l 0.15 nf 1 d xp g en s vdda b vdda}
+    s4n   {pfet w 2 l 0.15 nf 1 d xn g en s vdda b vdda}
+    nd    {nfet w 10 l 0.5 nf 1 each 1 d vss g vss s vss b vss}
+    rs    {res l 2.5 a s1 b s2}
+    rl1   {res l 1.243 a ln b vss}
+    rl2   {res l 1.243 a lp b vss}
+    r1p   {res l 1.04 a inp b ap}
+    r1n   {res l 1.04 a inn b an}
+    r2p   {res l 1.04 a ap b bp}
+    r2n   {res l 1.04 a an b bn}
+    c1p   {mim area 2753.6 w 20 nx 2 ny 3 top ap bottom outp}
+    c1n   {mim area 2753.6 w 20 nx 2 ny 3 top an bottom outn}
+    c2p   {mim area 546.8 w 20 nx 1 ny 2 top bp bottom vss}
+    c2n   {mim area 546.8 w 20 nx 1 ny 2 top bn bottom vss}
+    cxp   {mim area 4976 w 20 nx 2 ny 5 top xp bottom vss}
+    cxn   {mim area 4976 w 20 nx 2 ny 5 top xn bottom vss}
+}
+
+# placement, bottom row first; a group is {kind units}, and a device's size is shared by its units
+# kinds: mim (no ring), ptap (ring to vss), ntap (n-well and ring to vdda), iso (a p-well of its own
+# in deep n-well for each unit, tied to the unit's body)
+set rows {
+    {{mim {c1p c1n c2p c2n cxp cxn}}}
+    {{ptap {nd m1 m2 m2 m1 m2 m1 m1 m2 nd}}
+     {ptap {m3 m4 m4 m3}}
+     {ptap {m2p m2n s1p s1n s3p s3n}}
+     {ptap {rl1 rs rl2}}
+     {ptap {r1p r1n r2n r2p}}}
+    {{ntap {m5 m6 m6 m5}}
+     {ntap {m3p m3n m3n m3p}}
+     {ntap {m7 m8 s4p s4n}}}
+    {{iso {m9}} {iso {m10}} {iso {m1p}} {iso {m1n}}}
+}
+
+set ports {inp inn outp outn senp senn nb pb pc en en_b vdda vss}
+
+# drawing pitches in um
+set unit_gap 1.5
+set group_gap 3.0
+set ring_margin 1.0
+set stub_pitch 1.0
+set stub_width 0.5
+set trunk_pitch 1.2
+set trunk_width 0.5
+set channel_margin 2.0
+set iso_margin 2.2
+set iso_gap 7.0
+set row_x 4.0
+
+proc i {um} { return [expr {int(round($um * 200.0))}] }
+proc um {internal} { return [expr {$internal / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# centred on the grid, so that a via keeps its exact size
+proc square {layer x y size} {
+    set h [expr {[i $size] / 2}]
+    box [expr {[i $x] - $h}] [expr {[i $y] - $h}] [expr {[i $x] + $h}] [expr {[i $y] + $h}]
+    paint $layer
+}
+
+# via stacks; a stub starts on metal3 above a point of the given layer
+proc via_up {from x y} {
+    set levels {li m1 m2 m3}
+    set start [lsearch $levels $from]
+    if {$start <= 0} {
+        square viali $x $y 0.17
+    }
+    if {$start <= 1} {
+        square m1 $x $y 0.5
+        square via1 $x $y 0.26
+        square m2 $x $y 0.5
+    }
+    if {$start <= 2} {
+        square via2 $x $y 0.28
+        square m3 $x $y 0.5
+    }
+}
+
+# via1 on a vertical metal1 strip narrower than the via, widened for the enclosure rules
+proc via_on_m1 {x y} {
+    box [expr {[i $x] - 32}] [expr {[i $y] - 40}] [expr {[i $x] + 32}] [expr {[i $y] + 40}]
+    paint m1
+    square via1 $x $y 0.26
+}
+
+# device units
+proc unit_params {name count} {
+    global device
+    set spec [dict get $device $name]
+    set kind [lindex $spec 0]
+    set p [lrange $spec 1 end]
+    if {[dict exists $p each]} {set count 1}
+    switch $kind {
+        nfet - pfet {
+            set nf [expr {[dict get $p nf] / $count}]
+            set w [expr {[dict get $p w] / double([dict get $p nf])}]
+            set iso [expr {[dict get $p b] ni {vss vdda}}]
+            return [list w $w l [dict get $p l] nf $nf guard $iso botc 0]
+        }
+        res {
+            return [list l [dict get $p l] guard 0]
+        }
+        mim {
+            set units [expr {[dict get $p nx] * [dict get $p ny]}]
+            set l [expr {round(double([dict get $p area]) / $units / [dict get $p w] * 200.0) / 200.0}]
+            return [list w [dict get $p w] l $l nx [dict get $p nx] ny [dict get $p ny]]
+        }
+    }
+}
+
+proc generator {name} {
+    global device
+    set kind [lindex [dict get $device $name] 0]
+    return [dict get {nfet sky130::sky130_fd_pr__nfet_01v8 pfet sky130::sky130_fd_pr__pfet_01v8
+        res sky130::sky130_fd_pr__res_high_po_0p35 mim sky130::sky130_fd_pr__cap_mim_m3_1} $kind]
+}
+
+proc terminals {name} {
+    global device
+    set spec [dict get $device $name]
+    set p [lrange $spec 1 end]
+    switch [lindex $spec 0] {
+        nfet - pfet {
+            set nets [list s [dict get $p s] g [dict get $p g] d [dict get $p d]]
+            if {[dict get $p b] ni {vss vdda}} {set nets [concat [list b [dict get $p b]] $nets]}
+            return $nets
+        }
+        res {return [list a [dict get $p a] b [dict get $p b]]}
+        mim {return [list top [dict get $p top] bottom [dict get $p bottom]]}
+    }
+}
+
+# unit placement
+load biquad2
+snap internal
+set count {}
+foreach row $rows {
+    foreach group $row {
+        foreach name [lindex $group 1] {dict incr count $name}
+    }
+}
+
+set serial 0
+proc make_unit {name x y {slot 0}} {
+    global count serial units row_index
+    set inst x${name}_[incr serial]
+    box 0 0 0 0
+    magic::gencell [generator $name] $inst {*}[unit_params $name [dict get $count $name]]
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    set w [um [expr {$x2 - $x1}]]
+    set h [um [expr {$y2 - $y1}]]
+    set shift [expr {$slot > $w ? ($slot - $w) / 2.0 : 0}]
+    move to [i [expr {$x + $shift}]] [i $y]
+    select clear
+    lappend units [dict create row $row_index name $name inst $inst cell [instance list celldef $inst] \
+        x [expr {$x + $shift}] y $y w $w h $h slot_x $x slot_w [expr {max($slot, $w)}]]
+    return [list [expr {max($slot, $w)}] $h]
+}
+
+proc slot_width {name} {
+    global device stub_pitch
+    switch [lindex [dict get $device $name] 0] {
+        res {return 2.2}
+        mim {return 0}
+        default {return [expr {3 * $stub_pitch}]}
+    }
+}
+
+# tap ring on the centre line of a rectangle, with metal1 over it
+proc tap_ring {kind x1 y1 x2 y2} {
+    if {$kind eq "ptap"} {set diff psd; set contact psc} else {set diff nsd; set contact nsc}
+    foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+        lassign $side a b c d
+        set horizontal [expr {$b == $d}]
+        rect $diff [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        if {$horizontal} {
+            rect $contact [expr {$a + 0.2}] [expr {$b - 0.085}] [expr {$c - 0.2}] [expr {$d + 0.085}]
+            rect viali [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        } else {
+            rect $contact [expr {$a - 0.085}] [expr {$b + 0.2}] [expr {$c + 0.085}] [expr {$d - 0.2}]
+            rect viali [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        }
+        rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+    }
+}
+
+set units {}
+set stubs {}
+set channels {}
+set y 0.0
+set row_index -1
+foreach row $rows {
+    incr row_index
+    set x $row_x
+    set top $y
+    set nets {}
+    foreach group $row {
+        lassign $group kind names
+        foreach name $names {
+            foreach {terminal net} [terminals $name] {lappend nets $net}
+        }
+        switch $kind {
+            mim {
+                foreach name $names {
+                    lassign [make_unit $name [expr {$x + 3.0}] $y] w h
+                    set x [expr {$x + 3.0 + $w + 2.0}]
+                    set top [expr {max($top, $y + $h + 2.5)}]
+                }
+            }
+            ptap - ntap {
+                set rx1 [expr {$x + 0.5}]
+                set ry1 [expr {$y + 0.5}]
+                set ux [expr {$rx1 + $ring_margin}]
+                set height 0
+                foreach name $names {
+                    lassign [make_unit $name $ux [expr {$ry1 + $ring_margin}] [slot_width $name]] w h
+                    set ux [expr {$ux + $w + $unit_gap}]
+                    set height [expr {max($height, $h)}]
+                }
+                set rx2 [expr {$ux - $unit_gap + $ring_margin}]
+                set ry2 [expr {$ry1 + $ring_margin + $height + $ring_margin}]
+                tap_ring $kind $rx1 $ry1 $rx2 $ry2
+                if {$kind eq "ntap"} {
+                    rect nwell [expr {$rx1 - 0.5}] [expr {$ry1 - 0.5}] [expr {$rx2 + 0.5}] [expr {$ry2 + 0.5}]
+                    lappend nets vdda
+                    set net vdda
+                } else {
+                    lappend nets vss
+                    set net vss
+                }
+                set tx [expr {$rx1}]
+                set ty [expr {($ry1 + $ry2) / 2.0}]
+                via_up m1 $tx $ty
+                lappend stubs [list $row_index $net $tx $ty]
+                set x [expr {$rx2 + 0.5 + $group_gap}]
+                set top [expr {max($top, $ry2 + 0.5)}]
+            }
+            iso {
+                foreach name $names {
+                    set dx1 [expr {$x + 1.0}]
+                    set dy1 [expr {$y + 1.0}]
+                    lassign [make_unit $name [expr {$dx1 + $iso_margin}] [expr {$dy1 + $iso_margin}]] w h
+                    set dx2 [expr {$dx1 + $iso_margin + $w + $iso_margin}]
+                    set dy2 [expr {$dy1 + $iso_margin + $h + $iso_margin}]
+                    box [i $dx1] [i $dy1] [i $dx2] [i $dy2]
+                    sky130::deep_nwell_draw
+                    # the deep n-well's tap ring is local interconnect only
+                    set tx [expr {$dx1 + 0.03}]
+                    set ty [expr {($dy1 + $dy2) / 2.0}]
+                    via_up li $tx $ty
+                    lappend stubs [list $row_index vdda $tx $ty]
+                    lappend nets vdda
+                    set x [expr {$dx2 + $iso_gap}]
+                    set top [expr {max($top, $dy2 + 1.0)}]
+                }
+            }
+        }
+    }
+    set nets [lsort -unique $nets]
+    set base [expr {$top + $channel_margin}]
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net [expr {$base + [llength [dict keys $tracks]] * $trunk_pitch}]
+    }
+    lappend channels $tracks
+    set y [expr {$base + [llength $nets] * $trunk_pitch + $channel_margin}]
+    if {$row ne [lindex $rows end]} {
+        if {[lindex $rows [expr {$row_index + 1}] 0 0] eq "iso"} {set y [expr {$y + 3.0}]}
+    }
+}
+
+# generated cells, read back for their terminals
+writeall force
+proc read_cell {cell} {
+    set file [open $cell.mag]
+    set layer ""
+    set shapes {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [um $x1] [um $y1] [um $x2] [um $y2]]
+        }
+    }
+    close $file
+    return $shapes
+}
+
+set offset {}
+set file [open biquad2.mag]
+while {[gets $file line] >= 0} {
+    if {[regexp {^use \S+ +(\S+)} $line -> inst]} {
+        gets $file line
+        gets $file line
+        regexp {^transform \S+ \S+ (-?\d+) \S+ \S+ (-?\d+)} $line -> tx ty
+        dict set offset $inst [list [um $tx] [um $ty]]
+    }
+}
+close $file
+
+proc shapes_of {shapes layer} {
+    if {[dict exists $shapes $layer]} {return [dict get $shapes $layer]}
+    return {}
+}
+
+proc stub {net x y} {
+    global stubs unit
+    lappend stubs [list [dict get $unit row] $net $x $y]
+}
+
+# transistor: sources and drains on metal2 across the fingers, gates on metal1 across the contacts
+proc draw_mos {nets} {
+    global unit shapes ox oy stub_pitch
+    set stripes {}
+    foreach r [shapes_of $shapes viali] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 > 2 * ($x2 - $x1)} {lappend stripes [list [expr {($x1 + $x2) / 2.0 + $ox}] [expr {$y1 + $oy}] [expr {$y2 + $oy}]]}
+    }
+    set stripes [lsort -real -index 0 $stripes]
+    set ys1 [lindex $stripes 0 1]
+    set ys2 [lindex $stripes 0 2]
+    set height [expr {$ys2 - $ys1}]
+    set level(s) [expr {$ys1 + 0.25 * $height}]
+    set level(d) [expr {$ys1 + 0.75 * $height}]
+
+    set inner [expr {[dict exists $nets b] ? 1 : 0}]
+    if {$inner} {
+        set left [lindex $stripes 0 0]
+        set right [lindex $stripes end 0]
+    } else {
+        set left [dict get $unit slot_x]
+        set right [expr {$left + [dict get $unit slot_w]}]
+    }
+    set span [expr {($right - $left) / 3.0}]
+    set k 0
+    foreach terminal {s g d} {
+        set at($terminal) [expr {$left + ($k + 0.5) * $span}]
+        incr k
+    }
+
+    foreach terminal {s d} parity {0 1} {
+        set y $level($terminal)
+        set xs {}
+        set index 0
+        foreach stripe $stripes {
+            if {$index % 2 == $parity} {
+                via_on_m1 [lindex $stripe 0] $y
+                lappend xs [lindex $stripe 0]
+            }
+            incr index
+        }
+        lappend xs $at($terminal)
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.2}]
+        via_up m2 $at($terminal) $y
+        stub [dict get $nets $terminal] $at($terminal) $y
+    }
+
+    set pads {}
+    foreach r [shapes_of $shapes polycont] {
+        lassign $r x1 y1 x2 y2
+        lappend pads [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]]
+    }
+    set gate_y {}
+    foreach side {top bottom} {
+        set row {}
+        foreach pad $pads {
+            set above [expr {[lindex $pad 1] > ($ys1 + $ys2) / 2.0}]
+            if {$above == ($side eq "top")} {lappend row $pad}
+        }
+        if {$row eq ""} continue
+        set x1 [expr {min($at(g) - 0.25, [tcl::mathfunc::min {*}[lmap pad $row {lindex $pad 0}]] - 0.03)}]
+        set x2 [expr {max($at(g) + 0.25, [tcl::mathfunc::max {*}[lmap pad $row {lindex $pad 2}]] + 0.03)}]
+        set y1 [expr {[lindex $row 0 1] - 0.03}]
+        set y2 [expr {[lindex $row 0 3] + 0.03}]
+        rect m1 $x1 $y1 $x2 $y2
+        set y [expr {$side eq "top" ? $y1 + 0.25 : $y2 - 0.25}]
+        via_up m1 $at(g) $y
+        lappend gate_y $y
+    }
+    set y [tcl::mathfunc::min {*}$gate_y]
+    rect m3 [expr {$at(g) - 0.25}] $y [expr {$at(g) + 0.25}] [tcl::mathfunc::max {*}$gate_y]
+    stub [dict get $nets g] $at(g) $y
+
+    # body of a transistor in its own p-well: the generator's tap ring, reached on its left side
+    if {$inner} {
+        set ring {}
+        foreach r [shapes_of $shapes psubdiffcont] {
+            lassign $r x1 y1 x2 y2
+            if {$y2 - $y1 > $x2 - $x1} {lappend ring [list [expr {($x1 + $x2) / 2.0 + $ox}] [expr {($y1 + $y2) / 2.0 + $oy}]]}
+        }
+        lassign [lindex [lsort -real -index 0 $ring] 0] x y
+        via_up li $x $y
+        stub [dict get $nets b] $x $y
+    }
+}
+
+# resistor: each head to its own stub beside the strip
+proc draw_res {nets} {
+    global unit shapes ox oy
+    set heads {}
+    foreach r [shapes_of $shapes viali] {
+        lassign $r x1 y1 x2 y2
+        lappend heads [list [expr {($x1 + $x2) / 2.0 + $ox}] [expr {($y1 + $y2) / 2.0 + $oy}]]
+    }
+    set heads [lsort -real -index 1 $heads]
+    foreach terminal {a b} head $heads side {-0.6 0.6} {
+        lassign $head x y
+        set to [expr {$x + $side}]
+        via_on_m1 $x $y
+        rect m2 [expr {min($x, $to) - 0.25}] [expr {$y - 0.2}] [expr {max($x, $to) + 0.25}] [expr {$y + 0.2}]
+        via_up m2 $to $y
+        stub [dict get $nets $terminal] $to $y
+    }
+}
+
+# capacitor array: the generator's top-plate and bottom-plate bars are joined above and below it
+proc draw_mim {nets} {
+    global unit shapes ox oy
+    set m4 [shapes_of $shapes metal4]
+    set ymax [tcl::mathfunc::max {*}[lmap r $m4 {lindex $r 3}]]
+    set ymin [tcl::mathfunc::min {*}[lmap r $m4 {lindex $r 1}]]
+    set xmin [tcl::mathfunc::min {*}[lmap r [shapes_of $shapes metal3] {lindex $r 0}]]
+    set vias [shapes_of $shapes via3]
+    set top {}
+    set bottom {}
+    foreach r $m4 {
+        lassign $r x1 y1 x2 y2
+        set plate top
+        foreach v $vias {
+            if {[lindex $v 0] >= $x1 && [lindex $v 2] <= $x2} {set plate bottom}
+        }
+        if {$plate eq "top" && $y2 == $ymax} {lappend top [list [expr {$x1 + $ox}] [expr {$x2 + $ox}]]}
+        if {$plate eq "bottom" && $y1 == $ymin} {lappend bottom [list [expr {$x1 + $ox}] [expr {$x2 + $ox}]]}
+    }
+    set ymax [expr {$ymax + $oy}]
+    set ymin [expr {$ymin + $oy}]
+
+    # metal3 keeps 1.34 um from the plates (capm.11)
+    foreach bar $top {rect m4 [lindex $bar 0] $ymax [lindex $bar 1] [expr {$ymax + 1.6}]}
+    set x1 [tcl::mathfunc::min {*}[lmap bar $top {lindex $bar 0}]]
+    set x2 [tcl::mathfunc::max {*}[lmap bar $top {lindex $bar 1}]]
+    rect m4 $x1 [expr {$ymax + 1.0}] $x2 [expr {$ymax + 1.6}]
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {$ymax + 1.3}]
+    square via3 $x $y 0.32
+    square m3 $x $y 0.5
+    stub [dict get $nets top] $x $y
+
+    foreach bar $bottom {rect m4 [lindex $bar 0] [expr {$ymin - 0.9}] [lindex $bar 1] $ymin}
+    set x [expr {$xmin + $ox - 2.0}]
+    set x2 [tcl::mathfunc::max {*}[lmap bar $bottom {lindex $bar 1}]]
+    rect m4 [expr {$x - 0.25}] [expr {$ymin - 0.9}] $x2 [expr {$ymin - 0.3}]
+    set y [expr {$ymin - 0.6}]
+    square via3 $x $y 0.32
+    square m3 $x $y 0.5
+    stub [dict get $nets bottom] $x $y
+}
+
+foreach unit $units {
+    set shapes [read_cell [dict get $unit cell]]
+    lassign [dict get $offset [dict get $unit inst]] ox oy
+    set name [dict get $unit name]
+    draw_[string map {nfet mos pfet mos} [lindex [dict get $device $name] 0]] [terminals $name]
+}
+
+# channels: one metal4 trunk a net above each row, reached by metal3 stubs
+set trunks {}
+foreach entry $stubs {
+    lassign $entry row net x y
+    set track [dict get [lindex $channels $row] $net]
+    rect m3 [expr {$x - $stub_width / 2}] $y [expr {$x + $stub_width / 2}] [expr {$track + $stub_width / 2}]
+    square via3 $x $track 0.32
+    dict lappend trunks "$row $net" $x
+}
+
+# nets in more than one channel meet on a metal3 spine left of the rows
+set spine {}
+foreach key [dict keys $trunks] {
+    lassign $key row net
+    dict lappend spine $net $row
+}
+set column 0
+foreach net [lsort [dict keys $spine]] {
+    set rows_of_net [dict get $spine $net]
+    if {[llength $rows_of_net] > 1 || $net in $ports} {
+        set spine_x [expr {$row_x - 2.0 - $column * $trunk_pitch}]
+        incr column
+    } else {
+        set spine_x ""
+    }
+    set levels {}
+    foreach row $rows_of_net {
+        set track [dict get [lindex $channels $row] $net]
+        set xs [dict get $trunks "$row $net"]
+        if {$spine_x ne ""} {
+            lappend xs $spine_x
+            square via3 $spine_x $track 0.32
+        }
+        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - $trunk_width / 2}] [expr {$track - $trunk_width / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $trunk_width / 2}] [expr {$track + $trunk_width / 2}]
+        lappend levels $track
+    }
+    if {$spine_x ne ""} {
+        rect m3 [expr {$spine_x - $stub_width / 2}] [expr {[tcl::mathfunc::min {*}$levels] - $stub_width / 2}] \
+            [expr {$spine_x + $stub_width / 2}] [expr {[tcl::mathfunc::max {*}$levels] + $stub_width / 2}]
+    }
+    if {$net in $ports} {
+        set track [lindex $levels 0]
+        box [i [expr {$spine_x - 0.25}]] [i [expr {$track - 0.25}]] [i [expr {$spine_x + 0.25}]] [i [expr {$track + 0.25}]]
+        label $net c metal4
+        port make
+    }
+}
+
+select top cell
+writeall force
+gds write biquad2.gds
+quit -noprompt
