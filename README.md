@@ -22,7 +22,7 @@ pMOS, the second nMOS, and each has its input device in a well of its own tied t
 
 ## Results at typical
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/hueline.toml`
+Every figure below comes from the schematic, from one `signoff run signoff/hueline.toml` made before biquad2 was drawn,
 at the typical corner (tt, 27 C, 1.8 V). The last column gives the worst of tt, ss_cold and ff_hot where the row
 holds at every corner. The bench named is the deck in `benches/` that printed the figure.
 
@@ -49,11 +49,42 @@ its OpenROAD run on sky130hd has 0 violations and 0.649 ns and 0.16 ns of worst 
 corners. The run ends in SIGNOFF OPEN, because noise is missed and the model is not built, and both stand in
 `signoff/pending`.
 
+## Layout
+
+biquad2 (gain2, ssf_n and the section's passives) is drawn by `layout/biquad2.tcl` in Magic from the PDK's
+device generators, and `make layout` writes `build/layout/biquad2.gds`. Its placement table and device table
+are described in `doc/design_notes.rst`. The filter configuration simulates biquad2 extracted, and
+`signoff/biquad2.toml` signs off the block alone. Figures from `signoff run signoff/biquad2.toml`, on the
+extracted layout:
+
+| Item | Result |
+|---|---|
+| size | 282 x 258 um (72850 um2) |
+| DRC, KLayout deck and Magic's full rules | 0 errors |
+| LVS | match |
+| phase margin, ssf_n loop, biquad2 alone | 74.9 deg (tt), 60.1 deg (ss_cold), 74.2 deg (ff_hot) |
+| planted layout fault (m1p in the substrate) | caught by LVS |
+
+![biquad2 layout](doc/biquad2_layout.png)
+
+The filter at tt, schematic against extracted biquad2 (`signoff sim signoff/hueline.toml ac` and `noise`,
+`--corner tt`, with and without `--schematic`, no mismatch):
+
+| Figure | Schematic | biquad2 extracted |
+|---|---|---|
+| -3 dB corner | 25.19 MHz | 22.86 MHz |
+| passband peaking | 0.004 dB | 0.40 dB |
+| output noise, 10 kHz to 100 MHz | 1093 uVrms | 941 uVrms |
+
+Extracted, the corner falls to 19.83 MHz at ss_cold, below the specification's 20 MHz, because Magic extracts
+fringe capacitance across every MIM unit. The passives are still fitted to the schematic, and the miss is in
+`signoff/pending`.
+
 ## Tools
 
-The project needs ngspice 45, Yosys, Icarus Verilog, OpenROAD with its flow scripts (`$FLOW_HOME`), the
-SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control and pytest, and `signoff`, the sign-off
-command of the project. `signoff run` runs the benches at every corner and mismatch sample and holds each
+The project needs ngspice 45, Yosys, Icarus Verilog, Magic, netgen, KLayout with its Python module, OpenROAD
+with its flow scripts (`$FLOW_HOME`), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control and
+pytest, and `signoff`, the sign-off command of the project. `signoff run` runs the benches at every corner and mismatch sample and holds each
 figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
 
@@ -65,6 +96,8 @@ that everything that failed is listed in `signoff/pending`.
 | `make test` | builds everything from source, runs the unit tests and `signoff run` on every configuration in `signoff/`, and prints the pending list |
 | `make headroom` | saturation margin of every signal-path device at tt and ss_cold |
 | `make logic` | the sequencer's self-checking bench and reset test in Icarus |
+| `make layout` | draws biquad2 in Magic into `build/layout/biquad2.gds` |
+| `make picture` | renders `doc/biquad2_layout.png` from the layout with KLayout |
 
 ## Files
 
@@ -74,7 +107,8 @@ that everything that failed is listed in `signoff/pending`.
 | `rtl/` | the wake-up sequencer and its testbenches |
 | `benches/` | ngspice decks of the sign-off benches and `measure.py` |
 | `scripts/` | synthesis, netlist conversion, logic bench, flow and headroom scripts |
+| `layout/` | the Magic script that draws biquad2, its wrapper and the picture script |
 | `flow/` | OpenROAD flow settings of the sequencer |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | review table and design notes |
 | `tests/` | unit tests, test cases and planted faults |
