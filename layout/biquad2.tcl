@@ -1,8 +1,12 @@
 # biquad2 layout from the kit's device generators
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/biquad2.tcl
 
-# devices of the flattened schematic: kind, size, terminals
-# mos: d g s b, with w and nf for the whole device (the generator takes w a finger); res: a b; mim: top bottom, with the total area
+# devices of the flattened schematic: kind, size, nets
+# mos: w and nf of the whole device, shared among its units; the generator takes w a finger
+# res: 0.35 um strips, each unit a parallel strip of the full length; series strips are devices of
+# their own, joined by a net of their own
+# mim: total area, in nx by ny units of width w; the top plate is the first terminal in lvs
+# each 1: the size is that of every unit (dummies)
 set device {
     m1    {nfet w 200 l 0.5 nf 20 d f1 g bp s s1 b vss}
     m2    {nfet w 200 l 0.5 nf 20 d f2 g bn s s2 b vss}
@@ -42,9 +46,9 @@ set device {
     cxn   {mim area 4976 w 20 nx 2 ny 5 top xn bottom vss}
 }
 
-# placement, bottom row first; a group is {kind units}, and a device's size is shared by its units
-# kinds: mim (no ring), ptap (ring to vss), ntap (n-well and ring to vdda), iso (a p-well of its own
-# in deep n-well for each unit, tied to the unit's body)
+# placement, bottom row first; a group is {kind units}, and a device has as many units as its name
+# appears. kinds: mim (no ring), ptap (ring to vss), ntap (n-well and ring to vdda), iso (a p-well
+# of its own in deep n-well for each unit, tied to the unit's body)
 set rows {
     {{mim {c1p c1n c2p c2n cxp cxn}}}
     {{ptap {nd m1 m2 m2 m1 m2 m1 m1 m2 nd}}
@@ -297,6 +301,7 @@ foreach row $rows {
     lappend channels $tracks
     set y [expr {$base + [llength $nets] * $trunk_pitch + $channel_margin}]
     if {$row ne [lindex $rows end]} {
+        # deep n-well keeps 4.5 um from other n-wells
         if {[lindex $rows [expr {$row_index + 1}] 0 0] eq "iso"} {set y [expr {$y + 3.0}]}
     }
 }
