@@ -11,7 +11,7 @@ vsn sn 0 dc {vcm} ac -0.5
 rsp sp inp 200
 rsn sn inn 200
 
-xdut inp inn outp outn iref pd_b en1 en2 byp tst clamp fc vdda vddd 0 hueline_core
+xdut inp inn outp outn iref pd_b en2 flat tst clamp fc vdda vddd 0 hueline_core
 
 .control
 ac dec 50 100k 1g

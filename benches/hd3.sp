@@ -10,7 +10,7 @@ hueline third harmonic at 400 mVpp differential output and 4 MHz, normal mode
 .param vpk=0.079 freq=4meg
 .options reltol=1e-4
 
-xdut inp inn outp outn iref pd_b en1 en2 byp tst clamp fc vdda vddd 0 hueline_core
+xdut inp inn outp outn iref pd_b en2 flat tst clamp fc vdda vddd 0 hueline_core
 
 .control
 tran 0.1n 800n 0 0.2n

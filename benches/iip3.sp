@@ -15,7 +15,7 @@ vsn2 sn2 sn dc 0 sin(0 {-vtone} 5meg 0 0 0)
 rsp sp2 inp 200
 rsn sn2 inn 200
 
-xdut inp inn outp outn iref pd_b en1 en2 byp tst clamp fc vdda vddd 0 hueline_core
+xdut inp inn outp outn iref pd_b en2 flat tst clamp fc vdda vddd 0 hueline_core
 
 .control
 tran 0.1n 1.4u 0 0.2n

@@ -173,6 +173,41 @@ def settle(time, en, ready, plus, minus, threshold, tail):
     return {"t_ready_ns": 1e9 * (done - enabled), "error_mv": 1e3 * np.abs(after - end.mean()).max()}
 
 
+def sections(freq, real, imag, fmax):
+    """A real pole times a second-order low-pass fitted to a response: fp and f0 in MHz, Q and the DC gain.
+
+    1/H(s) = b0 + b1 s + b2 s^2 + b3 s^3 is linear in its coefficients, so it is solved by least squares
+    over the points up to fmax, with s scaled to fmax to keep the system well conditioned."""
+    if freq[0] <= 0 or freq[0] * 100 > fmax:
+        raise MeasureError(f"the sweep must start above 0 Hz and two decades below fmax ({freq[0]:.3g} Hz)")
+    band = freq <= fmax
+    if np.count_nonzero(band) < 10:
+        raise MeasureError(f"fewer than 10 points up to {fmax:.3g} Hz")
+    response = real[band] + 1j * imag[band]
+    if np.any(response == 0):
+        raise MeasureError("the response is zero at some frequency")
+    scale = 2 * math.pi * fmax
+    s = 1j * freq[band] * 2 * math.pi / scale
+    terms = np.stack([np.ones_like(s), s, s ** 2, s ** 3], axis=1)
+    # rows weighted by |H|, so that each point counts by its relative error
+    weight = np.abs(response)[:, None]
+    terms = terms * weight
+    inverse = 1 / response * weight[:, 0]
+    matrix = np.concatenate([terms.real, terms.imag])
+    target = np.concatenate([inverse.real, inverse.imag])
+    coefficients = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    if coefficients[0] <= 0:
+        raise MeasureError(f"the fitted DC gain is not positive ({1 / coefficients[0]:.3g})")
+    roots = np.roots(coefficients[::-1]) * scale
+    pair = roots[np.abs(roots.imag) > 1e-9 * np.abs(roots)]
+    single = roots[np.abs(roots.imag) <= 1e-9 * np.abs(roots)]
+    if len(pair) != 2 or len(single) != 1 or single[0].real >= 0 or pair[0].real >= 0:
+        raise MeasureError(f"the fit has no stable real pole and complex pair (poles {roots})")
+    natural = abs(pair[0])
+    return {"fp_mhz": -single[0].real / (2e6 * math.pi), "f0_mhz": natural / (2e6 * math.pi),
+            "q": natural / (-2 * pair[0].real), "k": 1 / coefficients[0]}
+
+
 def frequencies(text):
     try:
         values = [float(word) for word in text.split(",")]
@@ -201,6 +236,11 @@ def parser():
             (["--start"], {"type": float}))
     command("settle", (["--en"], {}), (["--ready"], {}), (["--threshold"], {"type": float}),
             (["--tail"], {"type": float}))
+    fit = commands.add_parser("sections")
+    fit.add_argument("file")
+    for flag in ("--real", "--imag"):
+        fit.add_argument(flag, required=True)
+    fit.add_argument("--fmax", required=True, type=float)
     return top
 
 
@@ -211,6 +251,8 @@ def run(arguments):
     def get(name):
         return column(table, name, arguments.file)
 
+    if arguments.command == "sections":
+        return sections(time, get(arguments.real), get(arguments.imag), arguments.fmax)
     plus, minus = get(arguments.plus), get(arguments.minus)
     if arguments.command == "hd3":
         return hd3(time, plus, minus, arguments.freq, arguments.periods)

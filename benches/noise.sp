@@ -10,7 +10,7 @@ vsn sn 0 dc {vcm}
 rsp sp inp 200
 rsn sn inn 200
 
-xdut inp inn outp outn iref pd_b en1 en2 byp tst clamp fc vdda vddd 0 hueline_core
+xdut inp inn outp outn iref pd_b en2 flat tst clamp fc vdda vddd 0 hueline_core
 
 .control
 noise v(outp,outn) vsp dec 20 10k 100meg

@@ -6,7 +6,7 @@ hueline differential output offset, input at common mode, normal mode
 .include core.inc
 .include drive.inc
 
-xdut inp inn outp outn iref pd_b en1 en2 byp tst clamp fc vdda vddd 0 hueline_core
+xdut inp inn outp outn iref pd_b en2 flat tst clamp fc vdda vddd 0 hueline_core
 
 .control
 op

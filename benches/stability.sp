@@ -7,11 +7,11 @@ hueline loop gain of each super source follower, broken in place at the follower
 .include drive.inc
 
 * hueline_core with the p-side follower sources of both sections brought out to probes
-xmux pd_b en1 en2 byp tst clamp fc pd_a pd_ab en1_a en1_ab en2_a en2_ab fc_a fc_ab polep polen out1p out1n
-+ outp outn vdda vddd 0 testmux
-xbias iref pd_a pd_ab en1_a en1_ab en2_a en2_ab fc_a fc_ab nb1 nb2 pb2 pc2 vdda 0 bias
-xpole inp inn polep polen 0 pole
-xbq1 polep polen out1p out1n sen1p out1n nb1 en1_a en1_ab en2_a vdda 0 biquad1
+xmux pd_b en2 flat tst clamp fc pd_a pd_ab en2_a en2_ab flat_a flat_ab fc_a fc_ab out1p out1n outp outn
++ vdda vddd 0 testmux
+xbias iref pd_a pd_ab en2_a en2_ab fc_a fc_ab nb1 nb2 pb2 pc2 vdda 0 bias
+xpole inp inn polep polen flat_ab 0 pole
+xbq1 polep polen out1p out1n sen1p out1n nb1 pd_a pd_ab flat_a flat_ab vdda 0 biquad1
 xbq2 out1p out1n outp outn sen2p outn nb2 pb2 pc2 en2_a en2_ab vdda 0 biquad2
 
 * the sallen-key loops are opened at ac by holding each gain stage's input, so that the break

@@ -1,19 +1,37 @@
 * first sallen-key section, q 0.618, loaded by the input pole
-.subckt biquad1 inp inn outp outn senp senn nb en en_b park vdda vss
-* r1 = r2 = 2k
-xr1p inp ap vss sky130_fd_pr__res_high_po w=0.35 l=1.04
-xr1n inn an vss sky130_fd_pr__res_high_po w=0.35 l=1.04
-xr2p ap bp vss sky130_fd_pr__res_high_po w=0.35 l=1.04
-xr2n an bn vss sky130_fd_pr__res_high_po w=0.35 l=1.04
+.subckt biquad1 inp inn outp outn senp senn nb en en_b flat flat_b vdda vss
+* r1 = r2 = 2k, each four parallel 8k strips
+xr1p_1 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr1p_2 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr1p_3 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr1p_4 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr1n_1 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr1n_2 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr1n_3 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr1n_4 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr2p_1 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr2p_2 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr2p_3 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr2p_4 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr2n_1 an bn vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr2n_2 an bn vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr2n_3 an bn vss sky130_fd_pr__res_high_po w=0.35 l=7.065
+xr2n_4 an bn vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 
 * c1 2.55 pf from the follower output and c2 1.67 pf to ground, from an ac fit of the whole filter at tt
-xc1p ap outp sky130_fd_pr__cap_mim_m3_1 w=40 l=31.55
-xc1n an outn sky130_fd_pr__cap_mim_m3_1 w=40 l=31.55
-xc2p bp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=41.19
-xc2n bn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=41.19
+xc1p ap c1p sky130_fd_pr__cap_mim_m3_1 w=40 l=31.55
+xc1n an c1n sky130_fd_pr__cap_mim_m3_1 w=40 l=31.55
+xc2p bp c2p sky130_fd_pr__cap_mim_m3_1 w=20 l=41.19
+xc2n bn c2n sky130_fd_pr__cap_mim_m3_1 w=20 l=41.19
+
+* c1 and c2 open in mode 2; c1's switch is a pmos, which has out1's 1.4 v or more of drive
+xs1p c1p flat outp vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=34.8 as=29 pd=243.48 ps=202.9
+xs1n c1n flat outn vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=34.8 as=29 pd=243.48 ps=202.9
+xs2p c2p flat_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=40.58 ps=61.74
+xs2n c2n flat_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=40.58 ps=61.74
 
 xgain bp bn gp gn nb vdda vss gain1
-xssf gp gn outp outn senp senn nb en en_b park vdda vss ssf_p
+xssf gp gn outp outn senp senn nb en en_b vdda vss ssf_p
 
 * wire loads
 cwap ap vss 20f

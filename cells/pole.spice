@@ -1,12 +1,22 @@
 * input pole of hueline
-.subckt pole inp inn outp outn vss
-* 1.8k with the 200 ohm source gives r0 = 2k
-xr0p inp outp vss sky130_fd_pr__res_high_po w=0.35 l=0.84
-xr0n inn outn vss sky130_fd_pr__res_high_po w=0.35 l=0.84
+.subckt pole inp inn outp outn flat_b vss
+* 1.8k with the 200 ohm source gives r0 = 2k; four parallel 7.2k strips, since a single short strip
+* mismatches by 4.7% (sigma)
+xr0p_1 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=6.264
+xr0p_2 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=6.264
+xr0p_3 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=6.264
+xr0p_4 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=6.264
+xr0n_1 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
+xr0n_2 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
+xr0n_3 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
+xr0n_4 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
 
-* 2.35 pf, with the gate, switch and wire loads on this node, from an ac fit of the whole filter at tt
-xc0p outp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.11
-xc0n outn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.11
+xc0p outp cp sky130_fd_pr__cap_mim_m3_1 w=40 l=29.11
+xc0n outn cn sky130_fd_pr__cap_mim_m3_1 w=40 l=29.11
+
+* c0 opens in mode 2 (flat_b low)
+xs0p cp flat_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=40.58 ps=61.74
+xs0n cn flat_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=40.58 ps=61.74
 
 * wire loads
 cwp outp vss 30f

@@ -1,5 +1,5 @@
 * pmos super source follower of biquad1
-.subckt ssf_p inp inn outp outn senp senn nb en en_b park vdda vss
+.subckt ssf_p inp inn outp outn senp senn nb en en_b vdda vss
 * m1 in its own n-well on the output, so no body effect; wide for a low vsg that leaves m2 in saturation
 xm1p xp inp senp senp sky130_fd_pr__pfet_01v8 w=1350 l=0.15 nf=50 ad=391.5 as=391.5 pd=1364 ps=1364
 xm1n xn inn senn senn sky130_fd_pr__pfet_01v8 w=1350 l=0.15 nf=50 ad=391.5 as=391.5 pd=1364 ps=1364
@@ -13,23 +13,19 @@ xm3n xn nb vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=15 ad=34.8 as=34.8 pd=
 xm2p outp gp vdda vdda sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=40 ad=278.4 as=278.4 pd=971.6 ps=971.6
 xm2n outn gn vdda vdda sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=40 ad=278.4 as=278.4 pd=971.6 ps=971.6
 
-* loop switch: off, it parks m2's gate at vdda, and in mode 2 (park high) m1's drain at vss, so m1's
-* drain junction never forward-biases into its well when the bypass drives out1. m1's drain floats in
-* power-down, because a tie there lets m2 and m1 leak 3.6 ua each at ff 125 c
+* loop switch: off, it parks m2's gate at vdda. m1's drain floats in power-down, because a tie there
+* lets m2 and m1 leak 3.6 ua each at ff 125 c
 xs1p xp en gp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xs2p xp en_b gp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
 xs1n xn en gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xs2n xn en_b gn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
 xs3p gp en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3n gn en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4p xp en_b kp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs5p kp park vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4n xn en_b kn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs5n kn park vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 2 pf dominant pole on m1's drain for 55 degrees at ss -40 c
-xcxp xp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
-xcxn xn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
+* 2 pf dominant pole on m1's drain for 55 degrees at ss -40 c; returned to vdda, the rail of m2
+* whose gate it holds, so that supply ripple does not land across m2
+xcxp xp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
+xcxn xn vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
 
 * wire loads; m1's n-well to substrate junction sits on the sense node
 cwp outp vss 30f

@@ -8,9 +8,8 @@ module sequencer #(
   input  logic [1:0] tm,
   output logic       ready,
   output logic       pd_b,
-  output logic       en1,
   output logic       en2,
-  output logic       byp,
+  output logic       flat,
   output logic       tst,
   output logic       clamp,
   output logic       fc
@@ -67,9 +66,8 @@ module sequencer #(
       fc    <= 1'b0;
       clamp <= 1'b1;
       ready <= 1'b0;
-      en1   <= 1'b0;
       en2   <= 1'b0;
-      byp   <= 1'b0;
+      flat  <= 1'b0;
       tst   <= 1'b0;
     end else if (run) begin
       count <= count_next;
@@ -78,9 +76,8 @@ module sequencer #(
       fc    <= count_next < FC_CYCLES;
       clamp <= count_next < CLAMP_CYCLES;
       ready <= count_next >= READY_CYCLES;
-      en1   <= mode_next != BIQUAD2;
       en2   <= mode_next != BIQUAD1;
-      byp   <= mode_next == BIQUAD2;
+      flat  <= mode_next == BIQUAD2;
       tst   <= mode_next == BIQUAD1;
     end
 

@@ -15,7 +15,7 @@ module tb_sequencer;
   logic       clk = 1'b0;
   logic       en  = 1'b0;
   logic [1:0] tm  = 2'd0;
-  wire        ready, pd_b, en1, en2, byp, tst, clamp, fc;
+  wire        ready, pd_b, en2, flat, tst, clamp, fc;
 
   int failures = 0;
 
@@ -35,23 +35,23 @@ module tb_sequencer;
     return code == 2'd3 ? 2'd0 : code;
   endfunction
 
-  function automatic logic [7:0] expected();
-    if (!awake) return 8'b0010_0000;
+  function automatic logic [6:0] expected();
+    if (!awake) return 7'b001_0000;
     return {1'b1, cycle_count < FC_CYCLES, cycle_count < CLAMP_CYCLES, cycle_count >= READY_CYCLES,
-            mode != 2'd2, mode != 2'd1, mode == 2'd2, mode == 2'd1};
+            mode != 2'd1, mode == 2'd2, mode == 2'd1};
   endfunction
 
-  function automatic logic [7:0] observed();
-    return {pd_b, fc, clamp, ready, en1, en2, byp, tst};
+  function automatic logic [6:0] observed();
+    return {pd_b, fc, clamp, ready, en2, flat, tst};
   endfunction
 
   task automatic check(input string what);
-    logic [7:0] want, seen;
+    logic [6:0] want, seen;
     want = expected();
     seen = observed();
     if (seen !== want) begin
       failures++;
-      $display("%t %s: pd_b fc clamp ready en1 en2 byp tst = %b, expected %b (count %0d)",
+      $display("%t %s: pd_b fc clamp ready en2 flat tst = %b, expected %b (count %0d)",
                $time, what, seen, want, cycle_count);
     end
   endtask
@@ -101,7 +101,7 @@ module tb_sequencer;
   realtime last_edge = 0;
   always @(posedge clk) last_edge = $realtime;
   always @(negedge en) last_edge = $realtime;
-  always @(pd_b, fc, clamp, ready, en1, en2, byp, tst)
+  always @(pd_b, fc, clamp, ready, en2, flat, tst)
     if ($realtime > 0 && $realtime - last_edge > SETTLE_NS) begin
       failures++;
       $display("%t: output moved away from a clock edge", $time);

@@ -7,7 +7,7 @@ module tb_sequencer_reset;
   logic       clk = 1'bx;
   logic       en  = 1'bx;
   logic [1:0] tm  = 2'bxx;
-  wire        ready, pd_b, en1, en2, byp, tst, clamp, fc;
+  wire        ready, pd_b, en2, flat, tst, clamp, fc;
 
   int unknowns = 0;
   int checks = 0;
@@ -15,13 +15,13 @@ module tb_sequencer_reset;
   sequencer dut (.*);
 
   task automatic check(input string what);
-    logic [7:0] seen;
-    seen = {ready, pd_b, en1, en2, byp, tst, clamp, fc};
+    logic [6:0] seen;
+    seen = {ready, pd_b, en2, flat, tst, clamp, fc};
     checks++;
-    for (int bit_index = 0; bit_index < 8; bit_index++)
+    for (int bit_index = 0; bit_index < 7; bit_index++)
       if (seen[bit_index] === 1'bx || seen[bit_index] === 1'bz) unknowns++;
     if ($isunknown(seen))
-      $display("%t %s: ready pd_b en1 en2 byp tst clamp fc = %b", $time, what, seen);
+      $display("%t %s: ready pd_b en2 flat tst clamp fc = %b", $time, what, seen);
   endtask
 
   task automatic cycle(input int count, input string what);

@@ -16,11 +16,11 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combin
 
 # include order of the analog cells
 # sequencer.spice is left out because the sequencer lies outside hueline_core
-CELLS = ("pole", "gain1", "ssf_p", "gain2", "ssf_n", "bias", "testmux", "biquad1", "biquad2", "hueline")
-PINS = "inp inn outp outn iref pd_b en1 en2 byp tst clamp fc vdda vddd vss"
-CONTROLS = ("pd_b", "en1", "en2", "byp", "tst", "clamp", "fc")
-NORMAL = {"pd_b": 1, "en1": 1, "en2": 1, "byp": 0, "tst": 0, "clamp": 0, "fc": 0}
-MODES = {"normal": NORMAL, "mode1": NORMAL | {"tst": 1, "en2": 0}, "mode2": NORMAL | {"byp": 1, "en1": 0}}
+CELLS = ("pole", "gain1", "ssf_p", "gain2", "ssf_n", "bias", "levelshift", "testmux", "biquad1", "biquad2", "hueline")
+PINS = "inp inn outp outn iref pd_b en2 flat tst clamp fc vdda vddd vss"
+CONTROLS = ("pd_b", "en2", "flat", "tst", "clamp", "fc")
+NORMAL = {"pd_b": 1, "en2": 1, "flat": 0, "tst": 0, "clamp": 0, "fc": 0}
+MODES = {"normal": NORMAL, "mode1": NORMAL | {"tst": 1, "en2": 0}, "mode2": NORMAL | {"flat": 1}}
 
 PEAK = 0.2
 SMALL = 0.02

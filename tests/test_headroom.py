@@ -167,8 +167,8 @@ def test_netlist_includes_cells_in_order_without_sequencer(tmp_path, monkeypatch
     text = headroom.netlist(settings, tmp_path)
     included = [line.split("/")[-1] for line in text.split("\n") if line.startswith(".include")]
     assert included == ["pole.spice", "gain1.spice", "ssf_p.spice", "gain2.spice", "ssf_n.spice", "bias.spice",
-                        "testmux.spice", "biquad1.spice", "biquad2.spice", "hueline.spice"]
-    assert "xdut inp inn outp outn iref pd_b en1 en2 byp tst clamp fc vdda vddd 0 hueline_core" in text
+                        "levelshift.spice", "testmux.spice", "biquad1.spice", "biquad2.spice", "hueline.spice"]
+    assert "xdut inp inn outp outn iref pd_b en2 flat tst clamp fc vdda vddd 0 hueline_core" in text
     (tmp_path / "ssf_n.spice").unlink()
     with pytest.raises(HeadroomError, match="ssf_n.spice"):
         headroom.netlist(settings, tmp_path)
@@ -179,9 +179,9 @@ def test_control_sets_mode_levels():
     text = headroom.control({"mode1_peak+_1": ("mode1", 1.0, 0.3), "mode2_rest_1": ("mode2", 1.0, 0.0)}, settings)
     first, second = text.split("op\n")[:2]
     assert "alter vinp dc = 1.15" in first and "alter vinn dc = 0.85" in first
-    for pin, level in {"pd_b": 1.98, "en1": 1.98, "en2": 0, "tst": 1.98, "byp": 0, "clamp": 0, "fc": 0}.items():
+    for pin, level in {"pd_b": 1.98, "en2": 0, "flat": 0, "tst": 1.98, "clamp": 0, "fc": 0}.items():
         assert f"alter v{pin} dc = {level:g}\n" in first
-    for pin, level in {"en1": 0, "en2": 1.98, "tst": 0, "byp": 1.98}.items():
+    for pin, level in {"pd_b": 1.98, "en2": 1.98, "tst": 0, "flat": 1.98}.items():
         assert f"alter v{pin} dc = {level:g}\n" in second
 
 

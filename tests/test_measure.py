@@ -256,3 +256,45 @@ def test_functions_raise():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasureError):
         measure.hd3(time, np.zeros(101), np.zeros(101), 4e6, 2)
+
+
+# sections
+def sections_record(tmp_path, fp=24.8e6, f0=24.8e6, q=0.618, gain=1.2, stop=200e6):
+    freq = np.logspace(5, math.log10(stop), 400)
+    s = 2j * math.pi * freq
+    wp, w0 = TWO_PI * fp, TWO_PI * f0
+    response = gain / ((1 + s / wp) * (1 + s / (w0 * q) + (s / w0) ** 2))
+    return write(tmp_path / "block.txt", freq, {"hre": response.real, "him": response.imag})
+
+
+def test_sections_known_response(tmp_path, capsys):
+    path = sections_record(tmp_path, fp=30e6, f0=22e6, q=0.7, gain=1.3)
+    found = figures(capsys, ["sections", str(path), "--real", "hre", "--imag", "him", "--fmax", "60e6"])
+    assert found["fp_mhz"] == pytest.approx(30, rel=1e-4)
+    assert found["f0_mhz"] == pytest.approx(22, rel=1e-4)
+    assert found["q"] == pytest.approx(0.7, rel=1e-4)
+    assert found["k"] == pytest.approx(1.3, rel=1e-4)
+
+
+def test_sections_pole_and_pair_kept_apart(tmp_path, capsys):
+    path = sections_record(tmp_path, fp=15e6, f0=40e6, q=1.618)
+    found = figures(capsys, ["sections", str(path), "--real", "hre", "--imag", "him", "--fmax", "100e6"])
+    assert found["fp_mhz"] == pytest.approx(15, rel=1e-4)
+    assert found["f0_mhz"] == pytest.approx(40, rel=1e-4)
+    assert found["q"] == pytest.approx(1.618, rel=1e-4)
+
+
+def test_sections_three_real_poles_fail(tmp_path, capsys):
+    path = sections_record(tmp_path, q=0.3)
+    fails(capsys, ["sections", str(path), "--real", "hre", "--imag", "him", "--fmax", "60e6"], "no stable real pole")
+
+
+def test_sections_sweep_starting_too_high_fails(tmp_path, capsys):
+    freq = np.logspace(7, 8, 50)
+    path = write(tmp_path / "block.txt", freq, {"hre": np.ones(50), "him": np.zeros(50)})
+    fails(capsys, ["sections", str(path), "--real", "hre", "--imag", "him", "--fmax", "60e6"], "two decades")
+
+
+def test_sections_missing_column(tmp_path, capsys):
+    path = sections_record(tmp_path)
+    fails(capsys, ["sections", str(path), "--real", "hre", "--imag", "hx", "--fmax", "60e6"], "no column hx")
