@@ -21,7 +21,7 @@ iout2 out1n 0 dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 80 0.5meg 40meg
+ac dec 50 0.1meg 60meg
 let kre = real(v(out1p)-v(out1n))
 let kim = imag(v(out1p)-v(out1n))
 let yre = real(-vbp#branch/0.5)
@@ -31,7 +31,7 @@ alter vbp acmag=0
 alter vbn acmag=0
 alter iout acmag=0.5
 alter iout2 acmag=0.5
-ac lin 80 0.5meg 40meg
+ac dec 50 0.1meg 60meg
 let zre = real(v(out1p)-v(out1n))
 let zim = imag(v(out1p)-v(out1n))
 wrdata z.txt zre zim

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import MeasureError, column, read_table  # noqa: E402
+from measure import MeasureError, column, read_table, sections  # noqa: E402
 
 CORNER_HZ = 24.8e6
 Q1 = 0.618
@@ -86,6 +86,22 @@ def solve(fixed, active, freq, start):
     return found.x * 1e-12, np.max(np.abs(found.fun))
 
 
+def solve_sections(fixed, active, freq, start, fmax=50e6):
+    """Capacitors for which the block bench's fit of the modelled response reads the ideal sections."""
+    target = np.array([CORNER_HZ / 1e6, CORNER_HZ / 1e6, Q1])
+
+    def error(scaled):
+        model = network(freq, scaled * 1e-12, fixed, active)
+        try:
+            found = sections(freq, model.real, model.imag, fmax)
+        except MeasureError:
+            return np.full(3, 10.0)
+        return np.array([found["fp_mhz"], found["f0_mhz"], found["q"]]) / target - 1
+
+    found = least_squares(error, np.array(start) * 1e12, bounds=(0.1, 20))
+    return found.x * 1e-12, np.max(np.abs(found.fun))
+
+
 def mim_length(capacitance, width):
     return (capacitance - 2 * MIM_EDGE * width) / (MIM_AREA * width + 2 * MIM_EDGE)
 
@@ -118,10 +134,13 @@ def main(argv=None):
 
     print(f"k1 = {active['k'][0].real:.4f}, ro = {active['zout'][0].real:.1f} ohm, worst error {100 * worst:.2f}%")
     print("ideal parts: " + ", ".join(f"{name} = {value * 1e12:.4f} pF" for name, value in zip(("c0", "c1", "c2"), start)))
+    print("closest response: " + ", ".join(f"{name} = {value * 1e12:.4f} pF" for name, value in zip(("c0", "c1", "c2"), caps)))
+    caps, worst = solve_sections(fixed, active, freq, start)
+    print(f"sections fitted as on the block bench, worst error {100 * worst:.2f}%:")
     for name, value, width in zip(("c0", "c1", "c2"), caps, (40, 40, 20)):
         print(f"{name} = {value * 1e12:.4f} pF, {width} x {mim_length(value, width):.2f} um")
-    if worst > 0.02:
-        print(f"solve_biquad1.py: no set of capacitors comes within 2% of the ideal sections", file=sys.stderr)
+    if worst > 0.01:
+        print("solve_biquad1.py: the fitted sections miss the ideal ones by over 1%", file=sys.stderr)
         return 1
     return 0
 
