@@ -86,7 +86,7 @@ def solve(fixed, active, freq, start):
     return found.x * 1e-12, np.max(np.abs(found.fun))
 
 
-def solve_sections(fixed, active, freq, start, fmax=50e6):
+def solve_sections(fixed, active, freq, start, fmax=30e6):
     """Capacitors for which the block bench's fit of the modelled response reads the ideal sections."""
     target = np.array([CORNER_HZ / 1e6, CORNER_HZ / 1e6, Q1])
 
@@ -100,6 +100,24 @@ def solve_sections(fixed, active, freq, start, fmax=50e6):
 
     found = least_squares(error, np.array(start) * 1e12, bounds=(0.1, 20))
     return found.x * 1e-12, np.max(np.abs(found.fun))
+
+
+def correct(fixed, active, freq, caps, measured, fmax=30e6):
+    """One Newton step from the block bench's reading, with the slopes of the modelled fit."""
+    target = np.array([CORNER_HZ / 1e6, CORNER_HZ / 1e6, Q1])
+
+    def fit(values):
+        model = network(freq, values, fixed, active)
+        found = sections(freq, model.real, model.imag, fmax)
+        return np.array([found["fp_mhz"], found["f0_mhz"], found["q"]])
+
+    base = fit(caps)
+    slopes = np.empty((3, 3))
+    for index in range(3):
+        moved = np.array(caps, float)
+        moved[index] *= 1.01
+        slopes[:, index] = (fit(moved) - base) / (0.01 * caps[index])
+    return caps + np.linalg.solve(slopes, target - np.array(measured))
 
 
 def mim_length(capacitance, width):
@@ -116,7 +134,13 @@ def main(argv=None):
     options.add_argument("--cpole", type=float, default=60e-15, help="pole node parasitics, F")
     options.add_argument("--ca", type=float, default=40e-15)
     options.add_argument("--cb", type=float, default=40e-15)
+    options.add_argument("--drawn", type=float, nargs=3, metavar=("C0", "C1", "C2"),
+                         help="capacitors in place, pF, to correct from the block bench's reading")
+    options.add_argument("--read", type=float, nargs=3, metavar=("FP", "F0", "Q"),
+                         help="fp and f0 in MHz and Q read by the block bench with the capacitors in place")
     arguments = options.parse_args(argv)
+    if (arguments.drawn is None) != (arguments.read is None):
+        options.error("--drawn and --read go together")
 
     try:
         gains = read_table(arguments.folder / "k.txt")
@@ -137,8 +161,13 @@ def main(argv=None):
     print("closest response: " + ", ".join(f"{name} = {value * 1e12:.4f} pF" for name, value in zip(("c0", "c1", "c2"), caps)))
     caps, worst = solve_sections(fixed, active, freq, start)
     print(f"sections fitted as on the block bench, worst error {100 * worst:.2f}%:")
-    for name, value, width in zip(("c0", "c1", "c2"), caps, (40, 40, 20)):
+    for name, value, width in zip(("c0", "c1", "c2"), caps, (20, 40, 20)):
         print(f"{name} = {value * 1e12:.4f} pF, {width} x {mim_length(value, width):.2f} um")
+    if arguments.drawn:
+        caps = correct(fixed, active, freq, np.array(arguments.drawn) * 1e-12, arguments.read)
+        print("corrected from the block bench:")
+        for name, value, width in zip(("c0", "c1", "c2"), caps, (20, 40, 20)):
+            print(f"{name} = {value * 1e12:.4f} pF, {width} x {mim_length(value, width):.2f} um")
     if worst > 0.01:
         print("solve_biquad1.py: the fitted sections miss the ideal ones by over 1%", file=sys.stderr)
         return 1
