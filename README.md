@@ -13,41 +13,54 @@ pMOS, the second nMOS, and each has its input device in a well of its own tied t
 ```
             200R   R0          biquad1 (Q 0.618)            biquad2 (Q 1.618)
   INP/INN --/\/--/\/--+---- R1 -+- R2 -+- gain1 - ssf_p -+-- R1 -+- R2 -+- gain2 - ssf_n -+--- OUTP/OUTN
-  (source)           C0         C1     C2                |        C1     C2               |  2k diff, 1p each
+  (source)           C0*        C1*    C2*               |        C1     C2               |  2k diff, 1p each
                       |         '--- fed back from out1 -'        '--- fed back from out2 '
-                      '----- bypass TG (TM=2) ------------>out1 ------ test TG (TM=1) -----> output pins
+                                                       out1 ------ test TG (TM=1) -----> output pins
+   * opened by a switch at the rail-side plate in mode 2 (TM=2), so biquad1 becomes a flat buffer
    IREF --> bias (mirrors, power-down, fast-charge) --> bias lines of every stage
    CLK, EN, TM[1:0] --> sequencer (VDDD) --> level shifters --> power-down, fast-charge, clamp, mode switches
 ```
 
-## Results at typical
+## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/hueline.toml`
-at the typical corner (tt, 27 C, 1.8 V). The last column gives the worst of tt, ss_cold and ff_hot where the row
-holds at every corner. The bench named is the deck in `benches/` that printed the figure.
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim` of each bench at
+tt, ss_cold and ff_hot. Rows with mismatch samples give the worst of the five samples. The bench named is
+the deck in `benches/` that printed the figure.
 
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| -3 dB corner | 20 to 31 MHz | 24.82 MHz | 21.40 MHz (ss_cold) | ac |
-| passband peaking | at most 1.0 dB | 0.013 dB | 0.038 dB (ss_cold) | ac |
-| attenuation at 100 MHz | at least 40 dB | 53.3 dB | 52.6 dB (ff_hot) | ac |
-| HD3, 400 mVpp out, 4 MHz | at most -40 dBc | -48.9 dBc | -44.4 dBc (ff_hot) | hd3 |
-| output noise, 10 kHz to 100 MHz | at most 500 uVrms | 1067 uVrms, missed | 1130 uVrms (ff_hot) | noise |
-| wake-up, EN to READY | at most 400 ns | 343.1 ns | 343.2 ns (ss_cold) | wakeup |
-| settled at READY, 5 mismatch samples | at most 5 mV | 0.45 mV | 0.77 mV (ss_cold) | wakeup |
-| power | at most 7 mW | 4.56 mW | (tt only) | power |
-| power-down VDDA current | at most 5 uA | (ff_hot only) | 0.48 uA (ff_hot) | pdown |
-| 4 MHz over 100 MHz tone, woken by the sequencer | at least 40 dB | 53.4 dB | 52.7 dB (ff_hot) | function |
-| phase margin, ssf_p loop | at least 45 deg | 55.4 deg | 53.9 deg (ss_cold) | stability |
-| phase margin, ssf_n loop | at least 45 deg | 63.9 deg | 51.0 deg (ss_cold) | stability |
-| model and test-mode corner | at most 5% | not built | | model |
-| untrimmed offset sigma (stretch) | at most 8 mV | 23.8 mV, missed | (tt only, 30 samples) | offset |
-| two-tone IIP3 (stretch) | at least 0 dBV | 5.8 dBV | (tt only) | iip3 |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| -3 dB corner, nominal | 20 to 31 MHz | 23.23 MHz | 20.19 MHz | 25.75 MHz | ac |
+| -3 dB corner, 5 samples | 20 to 31 MHz | 20.53 MHz | 17.40 MHz, missed | 22.63 MHz | ac |
+| passband peaking, 5 samples | at most 1.0 dB | 0.21 dB | 0.12 dB | 0.12 dB | ac |
+| attenuation at 100 MHz | at least 40 dB | 49.7 dB | 50.1 dB | 49.5 dB | ac |
+| HD3, 400 mVpp out, 4 MHz | at most -40 dBc | -44.0 dBc | -41.0 dBc | -45.3 dBc | hd3 |
+| output noise, 10 kHz to 100 MHz | at most 500 uVrms | 1052 uVrms, missed | | | noise |
+| wake-up, EN to READY | at most 400 ns | 343.1 ns | 343.2 ns | 343.1 ns | wakeup |
+| settled at READY, 5 samples | at most 5 mV | 6.99 mV, missed | 14.2 mV, missed | 5.34 mV, missed | wakeup |
+| power | at most 7 mW | 4.54 mW | | | power |
+| power-down VDDA current | at most 5 uA | | | 0.046 uA | pdown |
+| 4 MHz over 100 MHz tone, woken by the sequencer | at least 40 dB | 49.8 dB | 50.0 dB | 49.5 dB | function |
+| phase margin, ssf_p loop | at least 45 deg | 58.5 deg | 56.9 deg | 68.6 deg | stability |
+| phase margin, ssf_n loop | at least 45 deg | 64.4 deg | 51.5 deg | 66.2 deg | stability |
+| mode 2 peak above DC gain | at least 2 dB | 4.04 dB | 4.00 dB | 4.23 dB | testmode |
+| mode 2 peak against biquad2 in place | at most 5% | 1.86% | 2.09% | 0.46% | testmode |
+| mode 1 and mode 2 level shifts | at most 1 mV | under 1 nV | under 1 nV | 12 nV | modes |
+| model and test-mode corner | at most 5% | not built | | | model |
 
 The sequencer's logic bench and reset test report 0 failures and 0 unknowns (Icarus, RTL and gate level), and
-its OpenROAD run on sky130hd has 0 violations and 0.649 ns and 0.16 ns of worst slack at the slow and fast
-corners. The run ends in SIGNOFF OPEN, because noise is missed and the model is not built, and both stand in
-`signoff/pending`.
+its OpenROAD run on sky130hd has 0 violations and 0.652 ns and 0.161 ns of worst slack at the slow and fast
+corners. Noise, the model, the corner under mismatch and the settling at READY stand in `signoff/pending`.
+
+## Test modes
+
+| TM | Controls | Path to the output pins |
+|---|---|---|
+| 0 | pd_b, en2 | pole, biquad1, biquad2 |
+| 1 | pd_b, tst | pole and biquad1 through the test TG; gain2 and ssf_n off |
+| 2 | pd_b, en2, flat | biquad2 behind biquad1 as a flat buffer, C0, C1 and C2 opened |
+
+The `testmode` bench compares each reading with its section in place. Mode 1 reads the first section's
+-3 dB frequency 8.3%, 5.2% and 11.3% low at tt, ss_cold and ff_hot, because the pins load out1.
 
 ## Tools
 
