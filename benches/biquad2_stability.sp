@@ -8,13 +8,11 @@ biquad2 loop gain of ssf_n, broken at m1's source, with the block alone
 * bias controls at vdda levels: powered up, section 2 enabled, no fast-charge
 vpd_a pd_a 0 {vdd}
 vpd_ab pd_ab 0 0
-ven1_a en1_a 0 {vdd}
-ven1_ab en1_ab 0 0
 ven2_a en2_a 0 {vdd}
 ven2_ab en2_ab 0 0
 vfc_a fc_a 0 0
 vfc_ab fc_ab 0 {vdd}
-xbias iref pd_a pd_ab en1_a en1_ab en2_a en2_ab fc_a fc_ab nb1 nb2 pb2 pc2 vdda 0 bias
+xbias iref pd_a pd_ab en2_a en2_ab fc_a fc_ab nb1 nb2 pb2 pc2 vdda 0 bias
 
 * ssf_p's output as a source: out1 sits 0.19 v under vdda (1.447 to 1.770 v over the lock corners)
 * and ssf_p shows 49 ohm at 1 mhz at tt in the filter
