@@ -6,7 +6,7 @@ biquad2 alone: pole pair, q and loop gain k2 from a fit of out over in
 .param vcm1={vdd - 0.19}
 
 * bias lines with every switch in its normal-mode state
-xbias iref vdda 0 vdda 0 vdda 0 0 vdda nb1 nb2 pb2 pc2 vdda 0 bias
+xbias iref vdda 0 vdda 0 0 vdda nb1 nb2 pb2 pc2 vdda 0 bias
 
 * ssf_p's output impedance per side, measured alone at tt: 24.6 ohm at 1 mhz, 32.6 + j39 ohm at 25 mhz
 vsp sp 0 dc {vcm1} ac 0.5
