@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all run test deps sequencer unit logic headroom noise-table layout picture clean
+.PHONY: all run test deps sequencer unit logic headroom noise-table crossings layout picture clean
 
 all: sequencer
 
@@ -61,6 +61,14 @@ noise-table: deps
 	$(PYTHON) scripts/noise_table.py render tt=build/noise_table/spec/noise_table/tt/noise_devices.txt \
 	  ff_hot=build/noise_table/spec/noise_table/ff_hot/noise_devices.txt \
 	  --source "schematic of every block, $(NOISE_RUN)" -o doc/noise.rst
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives that the
+# lock's corners leave out; recorded in doc/design_notes.rst, never part of sign-off
+CROSSINGS = ss_cold,tt_hot_low,ff_hot_low,slow_passives_hot,ss_passives_hot,ff_slow_passives_hot,fast_passives_cold,sf,fs
+JOBS ?= 4
+crossings: sequencer layout
+	signoff sim -j $(JOBS) crossings/hueline_crossings.toml ac hd3 stability testmode modes pdown \
+	  biquad1_block biquad2_block --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # everything from source, then sign-off of every configuration
 test: sequencer layout unit

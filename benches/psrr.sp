@@ -5,7 +5,7 @@ hueline rejection of analog supply ripple at the differential output, normal mod
 .include core.inc
 
 * supplies as supply.inc, with 1 V of ac on vdda
-.param vdd=1.8 vddd=1.8 vcm=0.9
+.param vdd=1.8 vddd=1.8 vcm=1.0
 vdda vdda 0 dc {vdd} ac 1
 vddd vddd 0 {vddd}
 iref 0 iref 10u

@@ -1,5 +1,5 @@
 * supplies, reference current and output load shared by the benches
-.param vdd=1.8 vddd=1.8 vcm=0.9
+.param vdd=1.8 vddd=1.8 vcm=1.0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
