@@ -8,22 +8,21 @@
 # mim: total area, in nx by ny units of width w; the top plate is the first terminal in lvs
 # each 1: the size is that of every unit (dummies)
 set device {
-    m1    {nfet w 200 l 0.5 nf 20 d f1 g bp s s1 b vss}
-    m2    {nfet w 200 l 0.5 nf 20 d f2 g bn s s2 b vss}
-    m3    {nfet w 200 l 0.5 nf 20 d s1 g nb s vss b vss}
-    m4    {nfet w 200 l 0.5 nf 20 d s2 g nb s vss b vss}
-    m5    {pfet w 400 l 0.5 nf 40 d f1 g pb s vdda b vdda}
-    m6    {pfet w 400 l 0.5 nf 40 d f2 g pb s vdda b vdda}
-    m7    {pfet w 100 l 0.15 nf 10 d gn g pc s f1 b vdda}
-    m8    {pfet w 100 l 0.15 nf 10 d gp g pc s f2 b vdda}
-    m9    {nfet w 100 l 0.5 nf 10 d gn g gn s ln b ln}
-    m10   {nfet w 100 l 0.5 nf 10 d gp g gp s lp b lp}
-    m1p   {nfet w 200 l 0.5 nf 20 d xp g gp s senp b senp}
-    m1n   {nfet w 200 l 0.5 nf 20 d xn g gn s senn b senn}
-    m3p   {pfet w 400 l 0.5 nf 40 d xp g pb s vdda b vdda}
-    m3n   {pfet w 400 l 0.5 nf 40 d xn g pb s vdda b vdda}
-    m2p   {nfet w 100 l 0.15 nf 10 d outp g hp s vss b vss}
-    m2n   {nfet w 100 l 0.15 nf 10 d outn g hn s vss b vss}
+    m1    {nfet w 320 l 0.5 nf 32 d f1 g bp s s1 b s1}
+    m2    {nfet w 320 l 0.5 nf 32 d f2 g bn s s2 b s2}
+    m3    {nfet w 720 l 0.5 nf 72 d t g nb s vss b vss}
+    m5    {pfet w 520 l 0.5 nf 52 d f1 g pb s vdda b vdda}
+    m6    {pfet w 520 l 0.5 nf 52 d f2 g pb s vdda b vdda}
+    m7    {pfet w 400 l 0.15 nf 40 d gn g pc s f1 b vdda}
+    m8    {pfet w 400 l 0.15 nf 40 d gp g pc s f2 b vdda}
+    m9    {nfet w 450 l 0.5 nf 45 d gn g gn s ln b ln}
+    m10   {nfet w 450 l 0.5 nf 45 d gp g gp s lp b lp}
+    m1p   {nfet w 300 l 0.5 nf 30 d xp g gp s senp b senp}
+    m1n   {nfet w 300 l 0.5 nf 30 d xn g gn s senn b senn}
+    m3p   {pfet w 192 l 0.5 nf 24 d xp g pb s vdda b vdda}
+    m3n   {pfet w 192 l 0.5 nf 24 d xn g pb s vdda b vdda}
+    m2p   {nfet w 40 l 0.15 nf 4 d outp g hp s vss b vss}
+    m2n   {nfet w 40 l 0.15 nf 4 d outn g hn s vss b vss}
     s1p   {nfet w 20 l 0.15 nf 2 d xp g en s hp b vss}
     s1n   {nfet w 20 l 0.15 nf 2 d xn g en s hn b vss}
     s3p   {nfet w 2 l 0.15 nf 1 d hp g en_b s vss b vss}
@@ -31,17 +30,18 @@ set device {
     s4p   {pfet w 2 l 0.15 nf 1 d xp g en s vdda b vdda}
     s4n   {pfet w 2 l 0.15 nf 1 d xn g en s vdda b vdda}
     nd    {nfet w 10 l 0.5 nf 1 each 1 d vss g vss s vss b vss}
-    rs    {res l 2.5 a s1 b s2}
-    rl1   {res l 1.243 a ln b vss}
-    rl2   {res l 1.243 a lp b vss}
-    r1p   {res l 1.04 a inp b ap}
-    r1n   {res l 1.04 a inn b an}
-    r2p   {res l 1.04 a ap b bp}
-    r2n   {res l 1.04 a an b bn}
-    c1p   {mim area 2753.6 w 20 nx 2 ny 3 top ap bottom outp}
-    c1n   {mim area 2753.6 w 20 nx 2 ny 3 top an bottom outn}
-    c2p   {mim area 546.8 w 20 nx 1 ny 2 top bp bottom vss}
-    c2n   {mim area 546.8 w 20 nx 1 ny 2 top bn bottom vss}
+    rs1   {res w 2.85 l 26.8 a s1 b t}
+    rs2   {res w 2.85 l 26.8 a s2 b t}
+    rl1   {res w 2.85 l 26.8 a ln b vss}
+    rl2   {res w 2.85 l 26.8 a lp b vss}
+    r1p   {res w 0.35 l 11.1 a inp b ap}
+    r1n   {res w 0.35 l 11.1 a inn b an}
+    r2p   {res w 0.35 l 11.1 a ap b bp}
+    r2n   {res w 0.35 l 11.1 a an b bn}
+    c1p   {mim area 2988.8 w 26 nx 2 ny 2 top ap bottom outp}
+    c1n   {mim area 2988.8 w 26 nx 2 ny 2 top an bottom outn}
+    c2p   {mim area 446.4 w 21 nx 1 ny 1 top bp bottom vss}
+    c2n   {mim area 446.4 w 21 nx 1 ny 1 top bn bottom vss}
     cxp   {mim area 4976 w 20 nx 2 ny 5 top xp bottom vss}
     cxn   {mim area 4976 w 20 nx 2 ny 5 top xn bottom vss}
 }
@@ -51,15 +51,15 @@ set device {
 # of its own in deep n-well for each unit, tied to the unit's body)
 set rows {
     {{mim {c1p c1n c2p c2n cxp cxn}}}
-    {{ptap {nd m1 m2 m2 m1 m2 m1 m1 m2 nd}}
-     {ptap {m3 m4 m4 m3}}
-     {ptap {m2p m2n s1p s1n s3p s3n}}
-     {ptap {rl1 rs rl2}}
-     {ptap {r1p r1n r2n r2p}}}
+    {{ptap {r1p r1n r2n r2p r2p r2n r1n r1p r1p r1n r2n r2p r2p r2n r1n r1p r1p r1n r2n r2p r2p r2n r1n r1p}}
+     {ptap {rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2}}
+     {ptap {nd m3 m3 nd}}
+     {ptap {m2p m2n s1p s1n s3p s3n}}}
     {{ntap {m5 m6 m6 m5}}
-     {ntap {m3p m3n m3n m3p}}
-     {ntap {m7 m8 s4p s4n}}}
-    {{iso {m9}} {iso {m10}} {iso {m1p}} {iso {m1n}}}
+     {ntap {m7 m8 m8 m7 s4p s4n}}
+     {ntap {m3p m3n m3n m3p}}}
+    {{iso {m1 m2}} {iso {m9 m1p}}}
+    {{iso {m2 m1}} {iso {m10 m1n}}}
 }
 
 set ports {inp inn outp outn senp senn nb pb pc en en_b vdda vss}
@@ -132,7 +132,7 @@ proc unit_params {name count} {
             return [list w $w l [dict get $p l] nf $nf guard $iso botc 0]
         }
         res {
-            return [list l [dict get $p l] guard 0]
+            return [list w [dict get $p w] l [dict get $p l] guard 0]
         }
         mim {
             set units [expr {[dict get $p nx] * [dict get $p ny]}]
@@ -144,9 +144,13 @@ proc unit_params {name count} {
 
 proc generator {name} {
     global device
-    set kind [lindex [dict get $device $name] 0]
+    set spec [dict get $device $name]
+    set kind [lindex $spec 0]
+    if {$kind eq "res"} {
+        return sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f [dict get [lrange $spec 1 end] w]]]
+    }
     return [dict get {nfet sky130::sky130_fd_pr__nfet_01v8 pfet sky130::sky130_fd_pr__pfet_01v8
-        res sky130::sky130_fd_pr__res_high_po_0p35 mim sky130::sky130_fd_pr__cap_mim_m3_1} $kind]
+        mim sky130::sky130_fd_pr__cap_mim_m3_1} $kind]
 }
 
 proc terminals {name} {
@@ -463,21 +467,29 @@ proc draw_mim {nets} {
         lassign $r x1 y1 x2 y2
         set plate top
         foreach v $vias {
-            if {[lindex $v 0] >= $x1 && [lindex $v 2] <= $x2} {set plate bottom}
+            if {$x1 <= [lindex $v 2] + 0.1 && $x2 >= [lindex $v 0] - 0.1} {set plate bottom}
         }
-        if {$plate eq "top" && $y2 == $ymax} {lappend top [list [expr {$x1 + $ox}] [expr {$x2 + $ox}]]}
-        if {$plate eq "bottom" && $y1 == $ymin} {lappend bottom [list [expr {$x1 + $ox}] [expr {$x2 + $ox}]]}
+        lappend plates($plate) [list [expr {$x1 + $ox}] $y1 [expr {$x2 + $ox}] $y2]
     }
+    # a single unit's top plate ends below its bottom-plate bar
+    set ytop [tcl::mathfunc::max {*}[lmap r $plates(top) {lindex $r 3}]]
+    foreach r $plates(top) {
+        if {[lindex $r 3] == $ytop} {lappend top [list [lindex $r 0] [lindex $r 2]]}
+    }
+    foreach r $plates(bottom) {
+        if {[lindex $r 1] == $ymin} {lappend bottom [list [lindex $r 0] [lindex $r 2]]}
+    }
+    foreach bar $top {rect m4 [lindex $bar 0] [expr {$ytop + $oy}] [lindex $bar 1] [expr {$ymax + $oy}]}
     set ymax [expr {$ymax + $oy}]
     set ymin [expr {$ymin + $oy}]
 
     # metal3 keeps 1.34 um from the plates (capm.11)
-    foreach bar $top {rect m4 [lindex $bar 0] $ymax [lindex $bar 1] [expr {$ymax + 1.6}]}
+    foreach bar $top {rect m4 [lindex $bar 0] $ymax [lindex $bar 1] [expr {$ymax + 2.0}]}
     set x1 [tcl::mathfunc::min {*}[lmap bar $top {lindex $bar 0}]]
     set x2 [tcl::mathfunc::max {*}[lmap bar $top {lindex $bar 1}]]
-    rect m4 $x1 [expr {$ymax + 1.0}] $x2 [expr {$ymax + 1.6}]
+    rect m4 $x1 [expr {$ymax + 1.4}] $x2 [expr {$ymax + 2.0}]
     set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {$ymax + 1.3}]
+    set y [expr {$ymax + 1.7}]
     square via3 $x $y 0.32
     square m3 $x $y 0.5
     stub [dict get $nets top] $x $y
