@@ -28,10 +28,10 @@ xr2nf an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 
 * c1 6.01 pf and c2 0.91 pf, solved for f0 24.8 mhz and q 1.618 with the measured k2 (1.067 at tt),
 * the output impedance of ssf_n, gain2's input admittance and ssf_p's source impedance
-xc1p ap outp sky130_fd_pr__cap_mim_m3_1 w=40 l=74.72
-xc1n an outn sky130_fd_pr__cap_mim_m3_1 w=40 l=74.72
-xc2p bp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=22.32
-xc2n bn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=22.32
+xc1p ap outp sky130_fd_pr__cap_mim_m3_1 w=40 l=70.85
+xc1n an outn sky130_fd_pr__cap_mim_m3_1 w=40 l=70.85
+xc2p bp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc2n bn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 xgain bp bn gp gn nb pb pc vdda vss gain2
 xssf gp gn outp outn senp senn pb en en_b vdda vss ssf_n

@@ -30,36 +30,40 @@ set device {
     s4p   {pfet w 2 l 0.15 nf 1 d xp g en s vdda b vdda}
     s4n   {pfet w 2 l 0.15 nf 1 d xn g en s vdda b vdda}
     nd    {nfet w 10 l 0.5 nf 1 each 1 d vss g vss s vss b vss}
+    dp    {nfet w 10 l 0.5 nf 1 each 1 d s1 g s1 s s1 b s1}
+    dn    {nfet w 10 l 0.5 nf 1 each 1 d s2 g s2 s s2 b s2}
     rs1   {res w 2.85 l 26.8 a s1 b t}
     rs2   {res w 2.85 l 26.8 a s2 b t}
     rl1   {res w 2.85 l 26.8 a ln b vss}
     rl2   {res w 2.85 l 26.8 a lp b vss}
     r1p   {res w 0.35 l 11.1 a inp b ap}
     r1n   {res w 0.35 l 11.1 a inn b an}
-    r2p   {res w 0.35 l 11.1 a ap b bp}
-    r2n   {res w 0.35 l 11.1 a an b bn}
-    c1p   {mim area 2988.8 w 26 nx 2 ny 2 top ap bottom outp}
-    c1n   {mim area 2988.8 w 26 nx 2 ny 2 top an bottom outn}
-    c2p   {mim area 446.4 w 21 nx 1 ny 1 top bp bottom vss}
-    c2n   {mim area 446.4 w 21 nx 1 ny 1 top bn bottom vss}
-    cxp   {mim area 4976 w 20 nx 2 ny 5 top xp bottom vss}
-    cxn   {mim area 4976 w 20 nx 2 ny 5 top xn bottom vss}
+    r2p   {res w 0.35 l 11.1 a bp b ap}
+    r2n   {res w 0.35 l 11.1 a bn b an}
+    c1p   {mim area 2834 w 26 nx 2 ny 2 top ap bottom outp}
+    c1n   {mim area 2834 w 26 nx 2 ny 2 top an bottom outn}
+    c2p   {mim area 400 w 20 nx 1 ny 1 top bp bottom vss}
+    c2n   {mim area 400 w 20 nx 1 ny 1 top bn bottom vss}
+    cxp   {mim area 4976 w 20 nx 5 ny 2 top xp bottom vss}
+    cxn   {mim area 4976 w 20 nx 5 ny 2 top xn bottom vss}
 }
 
 # placement, bottom row first; a group is {kind units}, and a device has as many units as its name
 # appears. kinds: mim (no ring), ptap (ring to vss), ntap (n-well and ring to vdda), iso (a p-well
 # of its own in deep n-well for each unit, tied to the unit's body)
 set rows {
-    {{mim {c1p c1n c2p c2n cxp cxn}}}
-    {{ptap {r1p r1n r2n r2p r2p r2n r1n r1p r1p r1n r2n r2p r2p r2n r1n r1p r1p r1n r2n r2p r2p r2n r1n r1p}}
-     {ptap {rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2}}
-     {ptap {nd m3 m3 nd}}
-     {ptap {m2p m2n s1p s1n s3p s3n}}}
+    {{mim {c1p c1n cxp cxn}}}
+    {{ptap {r1p r2p r2p r1p r1p r2p r2p r1p r1p r2p r2p r1p}}
+     {ptap {r1n r2n r2n r1n r1n r2n r2n r1n r1n r2n r2n r1n}}
+     {mim {c2p c2n}}
+     {iso {dp m1 dp}} {iso {dn m2 dn}} {iso {dn m2 dn}} {iso {dp m1 dp}}}
     {{ntap {m5 m6 m6 m5}}
      {ntap {m7 m8 m8 m7 s4p s4n}}
      {ntap {m3p m3n m3n m3p}}}
-    {{iso {m1 m2}} {iso {m9 m1p}}}
-    {{iso {m2 m1}} {iso {m10 m1n}}}
+    {{ptap {rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2}}
+     {ptap {nd m3 m3 nd}}
+     {ptap {m2p m2n s1p s1n s3p s3n}}}
+    {{iso {m9}} {iso {m1p}} {iso {m10}} {iso {m1n}}}
 }
 
 set ports {inp inn outp outn senp senn nb pb pc en en_b vdda vss}
@@ -76,6 +80,8 @@ set channel_margin 2.0
 set iso_margin 2.2
 set iso_gap 7.0
 set row_x 4.0
+set sensitive {inp inn ap an bp bn f1 f2 gp gn xp xn outp outn}
+set sensitive_pitch 3.0
 
 proc i {um} { return [expr {int(round($um * 200.0))}] }
 proc um {internal} { return [expr {$internal / 200.0}] }
@@ -180,7 +186,7 @@ foreach row $rows {
 
 set serial 0
 proc make_unit {name x y {slot 0}} {
-    global count serial units row_index
+    global count serial units row_index group_index
     set inst x${name}_[incr serial]
     box 0 0 0 0
     magic::gencell [generator $name] $inst {*}[unit_params $name [dict get $count $name]]
@@ -191,7 +197,7 @@ proc make_unit {name x y {slot 0}} {
     set shift [expr {$slot > $w ? ($slot - $w) / 2.0 : 0}]
     move to [i [expr {$x + $shift}]] [i $y]
     select clear
-    lappend units [dict create row $row_index name $name inst $inst cell [instance list celldef $inst] \
+    lappend units [dict create row $row_index group $group_index name $name inst $inst cell [instance list celldef $inst] \
         x [expr {$x + $shift}] y $y w $w h $h slot_x $x slot_w [expr {max($slot, $w)}]]
     return [list [expr {max($slot, $w)}] $h]
 }
@@ -229,23 +235,39 @@ set stubs {}
 set channels {}
 set y 0.0
 set row_index -1
+set group_index -1
 foreach row $rows {
     incr row_index
     set x $row_x
     set top $y
     set nets {}
     foreach group $row {
+        incr group_index
         lassign $group kind names
         foreach name $names {
             foreach {terminal net} [terminals $name] {lappend nets $net}
         }
         switch $kind {
             mim {
+                set first [llength $units]
+                set height 0
                 foreach name $names {
                     lassign [make_unit $name [expr {$x + 3.0}] $y] w h
                     set x [expr {$x + 3.0 + $w + 2.0}]
-                    set top [expr {max($top, $y + $h + 2.5)}]
+                    set height [expr {max($height, $h)}]
                 }
+                # arrays hang from the row's channel, so that short ones keep short stubs
+                for {set k $first} {$k < [llength $units]} {incr k} {
+                    set placed [lindex $units $k]
+                    set lift [expr {$height - [dict get $placed h]}]
+                    if {$lift > 0} {
+                        select cell [dict get $placed inst]
+                        move to [i [dict get $placed x]] [i [expr {$y + $lift}]]
+                        select clear
+                        lset units $k [dict replace $placed y [expr {$y + $lift}]]
+                    }
+                }
+                set top [expr {max($top, $y + $height + 2.5)}]
             }
             ptap - ntap {
                 set rx1 [expr {$x + 0.5}]
@@ -276,37 +298,47 @@ foreach row $rows {
                 set top [expr {max($top, $ry2 + 0.5)}]
             }
             iso {
+                set dx1 [expr {$x + 1.0}]
+                set dy1 [expr {$y + 1.0}]
+                set ux [expr {$dx1 + $iso_margin}]
+                set height 0
                 foreach name $names {
-                    set dx1 [expr {$x + 1.0}]
-                    set dy1 [expr {$y + 1.0}]
-                    lassign [make_unit $name [expr {$dx1 + $iso_margin}] [expr {$dy1 + $iso_margin}]] w h
-                    set dx2 [expr {$dx1 + $iso_margin + $w + $iso_margin}]
-                    set dy2 [expr {$dy1 + $iso_margin + $h + $iso_margin}]
-                    box [i $dx1] [i $dy1] [i $dx2] [i $dy2]
-                    sky130::deep_nwell_draw
-                    # the deep n-well's tap ring is local interconnect only
-                    set tx [expr {$dx1 + 0.03}]
-                    set ty [expr {($dy1 + $dy2) / 2.0}]
-                    via_up li $tx $ty
-                    lappend stubs [list $row_index vdda $tx $ty]
-                    lappend nets vdda
-                    set x [expr {$dx2 + $iso_gap}]
-                    set top [expr {max($top, $dy2 + 1.0)}]
+                    lassign [make_unit $name $ux [expr {$dy1 + $iso_margin}] [slot_width $name]] w h
+                    set ux [expr {$ux + $w + $unit_gap}]
+                    set height [expr {max($height, $h)}]
                 }
+                set dx2 [expr {$ux - $unit_gap + $iso_margin}]
+                set dy2 [expr {$dy1 + $iso_margin + $height + $iso_margin}]
+                box [i $dx1] [i $dy1] [i $dx2] [i $dy2]
+                sky130::deep_nwell_draw
+                # the deep n-well's tap ring is local interconnect only
+                set tx [expr {$dx1 + 0.03}]
+                set ty [expr {($dy1 + $dy2) / 2.0}]
+                via_up li $tx $ty
+                lappend stubs [list $row_index vdda $tx $ty]
+                lappend nets vdda
+                set x [expr {$dx2 + $iso_gap}]
+                set top [expr {max($top, $dy2 + 1.0)}]
             }
         }
     }
     set nets [lsort -unique $nets]
     set base [expr {$top + $channel_margin}]
     set tracks {}
+    set track [expr {$base - $trunk_pitch}]
+    set quiet 1
     foreach net $nets {
-        dict set tracks $net [expr {$base + [llength [dict keys $tracks]] * $trunk_pitch}]
+        set step [expr {$quiet && $net ni $sensitive ? $trunk_pitch : 3 * $trunk_pitch}]
+        set track [expr {$track + ([dict size $tracks] ? $step : $trunk_pitch)}]
+        dict set tracks $net $track
+        set quiet [expr {$net ni $sensitive}]
     }
     lappend channels $tracks
-    set y [expr {$base + [llength $nets] * $trunk_pitch + $channel_margin}]
+    set y [expr {$track + $trunk_pitch + $channel_margin}]
     if {$row ne [lindex $rows end]} {
         # deep n-well keeps 4.5 um from other n-wells
-        if {[lindex $rows [expr {$row_index + 1}] 0 0] eq "iso"} {set y [expr {$y + 3.0}]}
+        set kinds [lmap group [concat $row [lindex $rows [expr {$row_index + 1}]]] {lindex $group 0}]
+        if {"iso" in $kinds && "ntap" in $kinds} {set y [expr {$y + 3.0}]}
     }
 }
 
@@ -363,8 +395,10 @@ proc draw_mos {nets} {
     set level(s) [expr {$ys1 + 0.25 * $height}]
     set level(d) [expr {$ys1 + 0.75 * $height}]
 
+    global device
     set inner [expr {[dict exists $nets b] ? 1 : 0}]
-    if {$inner} {
+    set dummy [dict exists [lrange [dict get $device [dict get $unit name]] 1 end] each]
+    if {$inner && !$dummy} {
         set left [lindex $stripes 0 0]
         set right [lindex $stripes end 0]
     } else {
@@ -434,22 +468,64 @@ proc draw_mos {nets} {
     }
 }
 
-# resistor: each head to its own stub beside the strip
+# resistor heads, joined after every unit is read
 proc draw_res {nets} {
-    global unit shapes ox oy
-    set heads {}
+    global unit shapes ox oy heads
+    set contacts {}
     foreach r [shapes_of $shapes viali] {
         lassign $r x1 y1 x2 y2
-        lappend heads [list [expr {($x1 + $x2) / 2.0 + $ox}] [expr {($y1 + $y2) / 2.0 + $oy}]]
+        lappend contacts [list [expr {($x1 + $x2) / 2.0 + $ox}] [expr {($y1 + $y2) / 2.0 + $oy}]]
     }
-    set heads [lsort -real -index 1 $heads]
-    foreach terminal {a b} head $heads side {-0.6 0.6} {
+    foreach terminal {a b} head [lsort -real -index 1 $contacts] side {bottom top} {
         lassign $head x y
-        set to [expr {$x + $side}]
-        via_on_m1 $x $y
-        rect m2 [expr {min($x, $to) - 0.25}] [expr {$y - 0.2}] [expr {max($x, $to) + 0.25}] [expr {$y + 0.2}]
-        via_up m2 $to $y
-        stub [dict get $nets $terminal] $to $y
+        dict lappend heads "[dict get $unit group] $side" [list [dict get $nets $terminal] $x $y [dict get $unit row]]
+    }
+}
+
+# a head row with at most two nets gets a metal2 strap a net across the head and one stub a net;
+# otherwise each head has its own stub beside the strip
+proc join_heads {} {
+    global heads stubs
+    foreach key [dict keys $heads] {
+        set list [dict get $heads $key]
+        set nets [lsort -unique [lmap head $list {lindex $head 0}]]
+        if {[llength $nets] > 2} {
+            foreach head $list {
+                lassign $head net x y row
+                set to [expr {$x + ([lindex $key 1] eq "bottom" ? -0.6 : 0.6)}]
+                via_on_m1 $x $y
+                rect m2 [expr {min($x, $to) - 0.25}] [expr {$y - 0.2}] [expr {max($x, $to) + 0.25}] [expr {$y + 0.2}]
+                via_up m2 $to $y
+                lappend stubs [list $row $net $to $y]
+            }
+            continue
+        }
+        set k 0
+        foreach net $nets {
+            set offset [expr {[llength $nets] == 1 ? 0.0 : 1.2 * ($k - 0.5)}]
+            incr k
+            set xs {}
+            foreach head $list {
+                lassign $head name x y row
+                if {$name ne $net} continue
+                set track [expr {$y + $offset}]
+                via_on_m1 $x $track
+                lappend xs $x
+                set strap_row $row
+            }
+            set y $track
+            set row $strap_row
+            # bottom stubs on the right, top stubs on the left, so that they never share a strip side
+            if {[lindex $key 1] eq "bottom"} {
+                set x [expr {[tcl::mathfunc::max {*}$xs] - 0.6}]
+            } else {
+                set x [expr {[tcl::mathfunc::min {*}$xs] + 0.6}]
+            }
+            rect m2 [expr {min($x, [tcl::mathfunc::min {*}$xs]) - 0.25}] [expr {$y - 0.25}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
+            via_up m2 $x $y
+            lappend stubs [list $row $net $x $y]
+        }
     }
 }
 
@@ -473,8 +549,13 @@ proc draw_mim {nets} {
     }
     # a single unit's top plate ends below its bottom-plate bar
     set ytop [tcl::mathfunc::max {*}[lmap r $plates(top) {lindex $r 3}]]
+    # a plate reached over its whole width would load the top plate, so bars are at most 2 um wide
     foreach r $plates(top) {
-        if {[lindex $r 3] == $ytop} {lappend top [list [lindex $r 0] [lindex $r 2]]}
+        if {[lindex $r 3] == $ytop} {
+            set middle [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+            set half [expr {min(1.0, ([lindex $r 2] - [lindex $r 0]) / 2.0)}]
+            lappend top [list [expr {$middle - $half}] [expr {$middle + $half}]]
+        }
     }
     foreach r $plates(bottom) {
         if {[lindex $r 1] == $ymin} {lappend bottom [list [lindex $r 0] [lindex $r 2]]}
@@ -510,6 +591,7 @@ foreach unit $units {
     set name [dict get $unit name]
     draw_[string map {nfet mos pfet mos} [lindex [dict get $device $name] 0]] [terminals $name]
 }
+join_heads
 
 # channels: one metal4 trunk a net above each row, reached by metal3 stubs
 set trunks {}
@@ -527,12 +609,16 @@ foreach key [dict keys $trunks] {
     lassign $key row net
     dict lappend spine $net $row
 }
-set column 0
+# signal nets of the filter keep wider gaps to their neighbours, which would load them
+set quiet_gap 0
+set column_x [expr {$row_x - 2.0 + $trunk_pitch}]
 foreach net [lsort [dict keys $spine]] {
     set rows_of_net [dict get $spine $net]
     if {[llength $rows_of_net] > 1 || $net in $ports} {
-        set spine_x [expr {$row_x - 2.0 - $column * $trunk_pitch}]
-        incr column
+        set gap [expr {$net in $sensitive ? $sensitive_pitch : $trunk_pitch}]
+        set column_x [expr {$column_x - max($gap, $quiet_gap)}]
+        set quiet_gap $gap
+        set spine_x $column_x
     } else {
         set spine_x ""
     }
