@@ -3,8 +3,7 @@
 
 # devices of the flattened schematic: kind, size, nets
 # mos: w and nf of the whole device, shared among its units; the generator takes w a finger
-# res: 0.35 um strips, each unit a parallel strip of the full length; series strips are devices of
-# their own, joined by a net of their own
+# res: strip width w (0.35 or 2.85) and length l, each unit a parallel strip; a is the bottom head
 # mim: total area, in nx by ny units of width w; the top plate is the first terminal in lvs
 # each 1: the size is that of every unit (dummies)
 set device {
@@ -49,13 +48,13 @@ set device {
 }
 
 # placement, bottom row first; a group is {kind units}, and a device has as many units as its name
-# appears. kinds: mim (no ring), ptap (ring to vss), ntap (n-well and ring to vdda), iso (a p-well
-# of its own in deep n-well for each unit, tied to the unit's body)
+# appears. kinds: mim (no ring), ptap (ring to vss), ntap (n-well and ring to vdda), iso (one p-well
+# in deep n-well for the group, each unit's tap ring tied to its body)
 set rows {
     {{mim {c1p c1n cxp cxn}}}
     {{ptap {r1p r2p r2p r1p r1p r2p r2p r1p r1p r2p r2p r1p}}
-     {ptap {r1n r2n r2n r1n r1n r2n r2n r1n r1n r2n r2n r1n}}
      {mim {c2p c2n}}
+     {ptap {r1n r2n r2n r1n r1n r2n r2n r1n r1n r2n r2n r1n}}
      {iso {dp m1 dp}} {iso {dn m2 dn}} {iso {dn m2 dn}} {iso {dp m1 dp}}}
     {{ntap {m5 m6 m6 m5}}
      {ntap {m7 m8 m8 m7 s4p s4n}}
@@ -485,7 +484,7 @@ proc draw_res {nets} {
 # a head row with at most two nets gets a metal2 strap a net across the head and one stub a net;
 # otherwise each head has its own stub beside the strip
 proc join_heads {} {
-    global heads stubs
+    global heads stubs reach reached
     foreach key [dict keys $heads] {
         set list [dict get $heads $key]
         set nets [lsort -unique [lmap head $list {lindex $head 0}]]
@@ -520,11 +519,27 @@ proc join_heads {} {
                 set x [expr {[tcl::mathfunc::max {*}$xs] - 0.6}]
             } else {
                 set x [expr {[tcl::mathfunc::min {*}$xs] + 0.6}]
+                set below [lsearch -inline -index 1 [lsearch -all -inline -index 0 $reach [expr {$row - 1}]] $net]
+                if {$below ne ""} {
+                    set middle [expr {([lindex $below 2] + [lindex $below 3]) / 2.0}]
+                    foreach strip $xs {
+                        if {abs($strip + 0.6 - $middle) < abs($x - $middle)} {set x [expr {$strip + 0.6}]}
+                    }
+                }
             }
             rect m2 [expr {min($x, [tcl::mathfunc::min {*}$xs]) - 0.25}] [expr {$y - 0.25}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
             via_up m2 $x $y
             lappend stubs [list $row $net $x $y]
+
+            # a capacitor array right below rises straight to the strap instead of using the channels
+            if {[lindex $key 1] eq "top" && $below ne ""} {
+                lassign $below -> -> x1 x2 join
+                rect m4 [expr {min($x, $x1) - 0.25}] [expr {$join - 0.3}] [expr {max($x, $x2) + 0.25}] [expr {$join + 0.3}]
+                square via3 $x $join 0.32
+                rect m3 [expr {$x - 0.25}] [expr {$join - 0.25}] [expr {$x + 0.25}] $y
+                dict set reached "[expr {$row - 1}] $net" 1
+            }
         }
     }
 }
@@ -569,11 +584,8 @@ proc draw_mim {nets} {
     set x1 [tcl::mathfunc::min {*}[lmap bar $top {lindex $bar 0}]]
     set x2 [tcl::mathfunc::max {*}[lmap bar $top {lindex $bar 1}]]
     rect m4 $x1 [expr {$ymax + 1.4}] $x2 [expr {$ymax + 2.0}]
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {$ymax + 1.7}]
-    square via3 $x $y 0.32
-    square m3 $x $y 0.5
-    stub [dict get $nets top] $x $y
+    global reach
+    lappend reach [list [dict get $unit row] [dict get $nets top] $x1 $x2 [expr {$ymax + 1.7}]]
 
     foreach bar $bottom {rect m4 [lindex $bar 0] [expr {$ymin - 0.9}] [lindex $bar 1] $ymin}
     set x [expr {$xmin + $ox - 2.0}]
@@ -585,6 +597,8 @@ proc draw_mim {nets} {
     stub [dict get $nets bottom] $x $y
 }
 
+set reach {}
+set reached {}
 foreach unit $units {
     set shapes [read_cell [dict get $unit cell]]
     lassign [dict get $offset [dict get $unit inst]] ox oy
@@ -592,6 +606,16 @@ foreach unit $units {
     draw_[string map {nfet mos pfet mos} [lindex [dict get $device $name] 0]] [terminals $name]
 }
 join_heads
+
+# remaining capacitor arrays reach their row's channel
+foreach entry $reach {
+    lassign $entry row net x1 x2 y
+    if {[dict exists $reached "$row $net"]} continue
+    set x [expr {($x1 + $x2) / 2.0}]
+    square via3 $x $y 0.32
+    square m3 $x $y 0.5
+    lappend stubs [list $row $net $x $y]
+}
 
 # channels: one metal4 trunk a net above each row, reached by metal3 stubs
 set trunks {}
