@@ -515,6 +515,7 @@ proc join_heads {} {
             set y $track
             set row $strap_row
             # bottom stubs on the right, top stubs on the left, so that they never share a strip side
+            set below ""
             if {[lindex $key 1] eq "bottom"} {
                 set x [expr {[tcl::mathfunc::max {*}$xs] - 0.6}]
             } else {
@@ -533,7 +534,7 @@ proc join_heads {} {
             lappend stubs [list $row $net $x $y]
 
             # a capacitor array right below rises straight to the strap instead of using the channels
-            if {[lindex $key 1] eq "top" && $below ne ""} {
+            if {$below ne ""} {
                 lassign $below -> -> x1 x2 join
                 rect m4 [expr {min($x, $x1) - 0.25}] [expr {$join - 0.3}] [expr {max($x, $x2) + 0.25}] [expr {$join + 0.3}]
                 square via3 $x $join 0.32
