@@ -29,7 +29,7 @@ doc/biquad2_layout.png: build/layout/biquad2.gds layout/picture.py
 	$${PYTHON_EXE:-$(PYTHON)} layout/picture.py build/layout/biquad2.gds $@
 
 # main figures at one corner
-run: deps sequencer
+run: deps sequencer layout
 	signoff sim signoff/hueline.toml ac --corner $(CORNER)
 	signoff sim signoff/hueline.toml function --corner $(CORNER)
 
