@@ -23,79 +23,89 @@ pMOS, the second nMOS, and each has its input device in a well of its own tied t
 
 ## Results
 
-Every figure below comes from the schematic, from one `signoff run signoff/hueline.toml` made before biquad2 was drawn,
-at the typical corner (tt, 27 C, 1.8 V). The last column gives the worst of tt, ss_cold and ff_hot where the row
-holds at every corner. The bench named is the deck in `benches/` that printed the figure.
-
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim` of each bench at
-tt, ss_cold and ff_hot. Rows with mismatch samples give the worst of the five samples. The bench named is
-the deck in `benches/` that printed the figure.
+Every figure below comes from the sign-off run of `.ci/run` (`signoff run signoff/hueline.toml` in a clean
+clone), with biquad2 extracted from its layout and every other block on its schematic. Rows with mismatch
+samples give the range over their 5 fixed-seed samples. The bench named is the deck in `benches/` that
+printed the figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| -3 dB corner, nominal | 20 to 31 MHz | 23.23 MHz | 20.19 MHz | 25.75 MHz | ac |
-| -3 dB corner, 5 samples | 20 to 31 MHz | 20.53 MHz | 17.40 MHz, missed | 22.63 MHz | ac |
-| passband peaking, 5 samples | at most 1.0 dB | 0.21 dB | 0.12 dB | 0.12 dB | ac |
-| attenuation at 100 MHz | at least 40 dB | 49.7 dB | 50.1 dB | 49.5 dB | ac |
-| HD3, 400 mVpp out, 4 MHz | at most -40 dBc | -44.0 dBc | -41.0 dBc | -45.3 dBc | hd3 |
-| output noise, 10 kHz to 100 MHz | at most 500 uVrms | 1052 uVrms, missed | | | noise |
+| -3 dB corner, 5 samples | 20 to 31 MHz | 23.70 to 24.01 MHz | 21.26 to 21.56 MHz | 25.23 to 25.50 MHz | ac |
+| passband peaking, 5 samples | at most 1.0 dB | under 0.002 dB | under 0.001 dB | 0 dB | ac |
+| attenuation at 100 MHz | at least 40 dB | 55.2 dB | 54.6 dB | 55.8 dB | ac |
+| HD3, 400 mVpp out, 4 MHz | at most -40 dBc | -43.8 dBc | -41.2 dBc | -44.5 dBc | hd3 |
+| output noise, 10 kHz to 100 MHz | at most 500 uVrms | 425 uVrms | 412 uVrms | 440 uVrms | noise |
 | wake-up, EN to READY | at most 400 ns | 343.1 ns | 343.2 ns | 343.1 ns | wakeup |
-| settled at READY, 5 samples | at most 5 mV | 6.99 mV, missed | 14.2 mV, missed | 5.34 mV, missed | wakeup |
-| power | at most 7 mW | 4.54 mW | | | power |
-| power-down VDDA current | at most 5 uA | | | 0.046 uA | pdown |
-| 4 MHz over 100 MHz tone, woken by the sequencer | at least 40 dB | 49.8 dB | 50.0 dB | 49.5 dB | function |
-| phase margin, ssf_p loop | at least 45 deg | 58.5 deg | 56.9 deg | 68.6 deg | stability |
-| phase margin, ssf_n loop | at least 45 deg | 64.4 deg | 51.5 deg | 66.2 deg | stability |
-| mode 2 peak above DC gain | at least 2 dB | 4.04 dB | 4.00 dB | 4.23 dB | testmode |
-| mode 2 peak against biquad2 in place | at most 5% | 1.86% | 2.09% | 0.46% | testmode |
-| mode 1 and mode 2 level shifts | at most 1 mV | under 1 nV | under 1 nV | 12 nV | modes |
+| settled at READY, 5 samples | at most 5 mV | 0.11 mV | 0.38 mV | 0.09 mV | wakeup |
+| power | at most 7 mW | 6.52 mW | | | power |
+| power-down VDDA current | at most 5 uA | | | 0.045 uA | pdown |
+| 4 MHz over 100 MHz tone, woken by the sequencer | at least 40 dB | 55.3 dB | 55.0 dB | 55.8 dB | function |
+| phase margin, ssf_p loop | at least 45 deg | 57.3 deg | 54.5 deg | 67.0 deg | stability |
+| phase margin, ssf_n loop | at least 45 deg | 72.3 deg | 54.9 deg | 74.4 deg | stability |
+| mode 2 peak above the DC gain | at least 2 dB | 4.77 dB | 5.21 dB | 4.36 dB | testmode |
+| mode 2 peak against biquad2 in place | at most 5% | 1.39% | 1.39% | 0.46% | testmode |
+| mode 1 and mode 2 level shifts | at most 1 mV | under 2 nV | under 2 nV | under 2 nV | modes |
 | model and test-mode corner | at most 5% | not built | | | model |
+| untrimmed offset sigma, 30 samples (stretch) | at most 8 mV | 5.1 mV | | | offset |
+| two-tone IIP3 (stretch) | at least 0 dBV | 3.8 dBV | | | iip3 |
 
-The sequencer's logic bench and reset test report 0 failures and 0 unknowns (Icarus, RTL and gate level), and
-its OpenROAD run on sky130hd has 0 violations and 0.652 ns and 0.161 ns of worst slack at the slow and fast
-corners. Noise, the model, the corner under mismatch and the settling at READY stand in `signoff/pending`.
+The sequencer's logic bench and reset test report 0 failures and 0 unknowns (Icarus, RTL and gate level),
+and its OpenROAD run on sky130hd has 0 violations and 0.652 ns and 0.161 ns of worst slack at the slow and
+fast corners. The run ends in SIGNOFF OPEN, because the model and the test-mode mapping are not built, and
+both rows stand in `signoff/pending` with the crossings that miss. `signoff run signoff/biquad2.toml` ends
+in SIGNOFF PASS.
+
+The supply rejection (`psrr`, 1 V of ripple on VDDA, worst of 5 samples at each corner, biquad2 extracted)
+is at least 49.8 dB at 1 MHz, 36.8 dB at 10 MHz and 29.2 dB at 25 MHz. The input common mode is 1.0 V, and
+`make headroom` gives an input range of 1.0 V to 1.05 V at ss_cold. The noise by block is in
+`doc/noise.rst`, the sections' pole frequencies, Q and gains at each corner in `doc/corner_budget.rst`,
+and the crossings outside the lock's corners in `doc/design_notes.rst`.
+
+Supply current at tt and 1.8 V by block, as each cell's bias sets it. Only the total is measured (`power`),
+and the bias lines are the remainder.
+
+| Block | Current |
+|---|---|
+| gain1 | 0.3 mA |
+| ssf_p | 0.3 mA |
+| gain2 | 1.94 mA |
+| ssf_n | 0.8 mA |
+| bias lines and sequencer | 0.28 mA |
+| total, measured by `power` | 3.62 mA, 6.52 mW |
 
 ## Test modes
 
 | TM | Controls | Path to the output pins |
 |---|---|---|
 | 0 | pd_b, en2 | pole, biquad1, biquad2 |
-| 1 | pd_b, tst | pole and biquad1 through the test TG; gain2 and ssf_n off |
-| 2 | pd_b, en2, flat | biquad2 behind biquad1 as a flat buffer, C0, C1 and C2 opened |
+| 1 | pd_b, tst | pole and biquad1 through the test TG, gain2 and ssf_n off |
+| 2 | pd_b, en2, flat | biquad2 behind biquad1 as a flat buffer, with C0, C1 and C2 opened |
 
-The `testmode` bench compares each reading with its section in place. Mode 1 reads the first section's
--3 dB frequency 8.3%, 5.2% and 11.3% low at tt, ss_cold and ff_hot, because the pins load out1.
+The `testmode` bench compares each reading with its section in place. Mode 2 shows biquad2's peak
+within 1.4% of its frequency in place. Mode 1 reads the first section's -3 dB frequency 8.6%, 5.1% and
+12.1% low at tt, ss_cold and ff_hot, because the pins load out1.
 
 ## Layout
 
 biquad2 (gain2, ssf_n and the section's passives) is drawn by `layout/biquad2.tcl` in Magic from the PDK's
-device generators, and `make layout` writes `build/layout/biquad2.gds`. Its placement table and device table
-are described in `doc/design_notes.rst`. The filter configuration simulates biquad2 extracted, and
-`signoff/biquad2.toml` signs off the block alone. Figures from `signoff run signoff/biquad2.toml`, on the
-extracted layout:
+device generators, and `make layout` writes `build/layout/biquad2.gds`. Its placement table and device
+table are described in `doc/design_notes.rst`. The filter configuration simulates biquad2 extracted, and
+`signoff/biquad2.toml` signs off the block alone. Figures from its run in `.ci/run`, on the extracted
+layout:
 
 | Item | Result |
 |---|---|
-| size | 282 x 258 um (72850 um2) |
+| size | 410 x 306 um (125470 um2) |
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS | match |
-| phase margin, ssf_n loop, biquad2 alone | 74.9 deg (tt), 60.1 deg (ss_cold), 74.2 deg (ff_hot) |
+| phase margin, ssf_n loop, biquad2 alone | 80.5 deg (tt), 60.1 deg (ss_cold), 80.0 deg (ff_hot) |
 | planted layout fault (m1p in the substrate) | caught by LVS |
 
 ![biquad2 layout](doc/biquad2_layout.png)
 
-The filter at tt, schematic against extracted biquad2 (`signoff sim signoff/hueline.toml ac` and `noise`,
-`--corner tt`, with and without `--schematic`, no mismatch):
-
-| Figure | Schematic | biquad2 extracted |
-|---|---|---|
-| -3 dB corner | 25.19 MHz | 22.86 MHz |
-| passband peaking | 0.004 dB | 0.40 dB |
-| output noise, 10 kHz to 100 MHz | 1093 uVrms | 941 uVrms |
-
-Extracted, the corner falls to 19.83 MHz at ss_cold, below the specification's 20 MHz, because Magic extracts
-fringe capacitance across every MIM unit. The passives are still fitted to the schematic, and the miss is in
-`signoff/pending`.
+biquad2's block bench at tt reads f0 24.35 MHz, Q 1.592 and K2 1.067 extracted, against 26.00 MHz and 1.649
+on the schematic, because the wiring and each MIM unit's fringe add to C1 and C2. C1 and C2 are solved on
+the extracted block.
 
 ## Tools
 
@@ -111,7 +121,9 @@ that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `make run` | simulates the filter at typical and prints its main figures |
 | `make test` | builds everything from source, runs the unit tests and `signoff run` on every configuration in `signoff/`, and prints the pending list |
-| `make headroom` | saturation margin of every signal-path device at tt and ss_cold |
+| `make headroom` | saturation margin of every device at tt, ss_cold and ff_hot, or at a crossing (`AT="--temp 125 --vdd 1.62"`) |
+| `make crossings` | each block's shortest bench at the crossings outside the lock's corners, outside sign-off |
+| `make noise-table` | rewrites `doc/noise.rst` from a `.noise` run at tt and ff_hot |
 | `make logic` | the sequencer's self-checking bench and reset test in Icarus |
 | `make layout` | draws biquad2 in Magic into `build/layout/biquad2.gds` |
 | `make picture` | renders `doc/biquad2_layout.png` from the layout with KLayout |
@@ -122,10 +134,11 @@ that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `sequencer.spice` is generated from `rtl/` |
 | `rtl/` | the wake-up sequencer and its testbenches |
-| `benches/` | ngspice decks of the sign-off benches and `measure.py` |
-| `scripts/` | synthesis, netlist conversion, logic bench, flow and headroom scripts |
+| `benches/` | ngspice decks of the sign-off and block benches, and `measure.py` |
+| `scripts/` | synthesis, netlist conversion, logic bench, flow, headroom, noise table and passive solve scripts |
+| `crossings/` | the configuration of the crossings, run by `make crossings` |
 | `layout/` | the Magic script that draws biquad2, its wrapper and the picture script |
 | `flow/` | OpenROAD flow settings of the sequencer |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | review table and design notes |
+| `doc/` | review table, design notes, noise table, corner budget and the layout picture |
 | `tests/` | unit tests, test cases and planted faults |
