@@ -173,29 +173,43 @@ def settle(time, en, ready, plus, minus, threshold, tail):
     return {"t_ready_ns": 1e9 * (done - enabled), "error_mv": 1e3 * np.abs(after - end.mean()).max()}
 
 
+def inverse_polynomial(freq, response, order, scale, weighted):
+    """Real coefficients, lowest first, of the polynomial in s/scale that fits 1/H by least squares.
+
+    1/H is linear in its coefficients. Weighted rows are multiplied by |H|, so that each point counts by
+    its relative error."""
+    s = 1j * freq * 2 * math.pi / scale
+    terms = np.stack([s ** power for power in range(order + 1)], axis=1)
+    inverse = 1 / response
+    if weighted:
+        weight = np.abs(response)[:, None]
+        terms = terms * weight
+        inverse = inverse * weight[:, 0]
+    matrix = np.concatenate([terms.real, terms.imag])
+    target = np.concatenate([inverse.real, inverse.imag])
+    return np.linalg.lstsq(matrix, target, rcond=None)[0]
+
+
+def complex_response(real, imag):
+    response = real + 1j * imag
+    if np.any(response == 0):
+        raise MeasureError("the response is zero at some frequency")
+    return response
+
+
 def sections(freq, real, imag, fmax):
     """A real pole times a second-order low-pass fitted to a response: fp and f0 in MHz, Q and the DC gain.
 
-    1/H(s) = b0 + b1 s + b2 s^2 + b3 s^3 is linear in its coefficients, so it is solved by least squares
-    over the points up to fmax, with s scaled to fmax to keep the system well conditioned."""
+    1/H(s) is fitted by a cubic over the points up to fmax, with s scaled to fmax to keep the system well
+    conditioned."""
     if freq[0] <= 0 or freq[0] * 100 > fmax:
         raise MeasureError(f"the sweep must start above 0 Hz and two decades below fmax ({freq[0]:.3g} Hz)")
     band = freq <= fmax
     if np.count_nonzero(band) < 10:
         raise MeasureError(f"fewer than 10 points up to {fmax:.3g} Hz")
-    response = real[band] + 1j * imag[band]
-    if np.any(response == 0):
-        raise MeasureError("the response is zero at some frequency")
+    response = complex_response(real[band], imag[band])
     scale = 2 * math.pi * fmax
-    s = 1j * freq[band] * 2 * math.pi / scale
-    terms = np.stack([np.ones_like(s), s, s ** 2, s ** 3], axis=1)
-    # rows weighted by |H|, so that each point counts by its relative error
-    weight = np.abs(response)[:, None]
-    terms = terms * weight
-    inverse = 1 / response * weight[:, 0]
-    matrix = np.concatenate([terms.real, terms.imag])
-    target = np.concatenate([inverse.real, inverse.imag])
-    coefficients = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    coefficients = inverse_polynomial(freq[band], response, 3, scale, weighted=True)
     if coefficients[0] <= 0:
         raise MeasureError(f"the fitted DC gain is not positive ({1 / coefficients[0]:.3g})")
     roots = np.roots(coefficients[::-1]) * scale
@@ -206,6 +220,29 @@ def sections(freq, real, imag, fmax):
     natural = abs(pair[0])
     return {"fp_mhz": -single[0].real / (2e6 * math.pi), "f0_mhz": natural / (2e6 * math.pi),
             "q": natural / (-2 * pair[0].real), "k": 1 / coefficients[0]}
+
+
+def pole_pair(freq, real, imag, order, scale_hz):
+    """The complex pole pair nearest the origin of a section whose amplifier adds poles and zeros of its
+    own: f0 in MHz, Q and the DC gain, from a fit of 1/H by a polynomial of the given order."""
+    if freq[0] <= 0:
+        raise MeasureError(f"the sweep must start above 0 Hz ({freq[0]:.3g} Hz)")
+    if len(freq) < 2 * (order + 1):
+        raise MeasureError(f"{len(freq)} points are too few for a fit of order {order}")
+    response = complex_response(real, imag)
+    scale = 2 * math.pi * scale_hz
+    coefficients = inverse_polynomial(freq, response, order, scale, weighted=False)
+    if coefficients[0] <= 0:
+        raise MeasureError(f"the fitted DC gain is not positive ({1 / coefficients[0]:.3g})")
+    roots = np.roots(coefficients[::-1]) * scale
+    upper = roots[roots.imag > 1e-9 * np.abs(roots)]
+    if not len(upper):
+        raise MeasureError(f"the fit has no complex pole pair (poles {roots})")
+    pair = upper[np.argmin(np.abs(upper))]
+    if pair.real >= 0:
+        raise MeasureError(f"the pole pair nearest the origin is not stable ({pair:.4g})")
+    natural = abs(pair)
+    return {"f0_mhz": natural / (2e6 * math.pi), "q": natural / (-2 * pair.real), "k": 1 / coefficients[0]}
 
 
 def frequencies(text):
@@ -241,6 +278,12 @@ def parser():
     for flag in ("--real", "--imag"):
         fit.add_argument(flag, required=True)
     fit.add_argument("--fmax", required=True, type=float)
+    pair = commands.add_parser("pair")
+    pair.add_argument("file")
+    for flag in ("--real", "--imag"):
+        pair.add_argument(flag, required=True)
+    pair.add_argument("--order", required=True, type=int)
+    pair.add_argument("--scale", required=True, type=float, help="frequency that s is scaled to, in Hz")
     return top
 
 
@@ -253,6 +296,8 @@ def run(arguments):
 
     if arguments.command == "sections":
         return sections(time, get(arguments.real), get(arguments.imag), arguments.fmax)
+    if arguments.command == "pair":
+        return pole_pair(time, get(arguments.real), get(arguments.imag), arguments.order, arguments.scale)
     plus, minus = get(arguments.plus), get(arguments.minus)
     if arguments.command == "hd3":
         return hd3(time, plus, minus, arguments.freq, arguments.periods)

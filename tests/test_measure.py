@@ -298,3 +298,50 @@ def test_sections_sweep_starting_too_high_fails(tmp_path, capsys):
 def test_sections_missing_column(tmp_path, capsys):
     path = sections_record(tmp_path)
     fails(capsys, ["sections", str(path), "--real", "hre", "--imag", "hx", "--fmax", "60e6"], "no column hx")
+
+
+# pole pair among the amplifier's own poles and zeros
+def pair_record(tmp_path, f0=24.8e6, q=1.618, gain=1.067, extra=True, points=80):
+    freq = np.logspace(6, math.log10(30e6), points)
+    s = 2j * math.pi * freq
+    w0 = TWO_PI * f0
+    response = gain / (1 + s / (w0 * q) + (s / w0) ** 2)
+    if extra:
+        # an amplifier pole at 150 mhz and a right half-plane zero at 170 mhz
+        response = response * (1 - s / (TWO_PI * 170e6)) / (1 + s / (TWO_PI * 150e6))
+    return write(tmp_path / "pair.txt", freq, {"hre": response.real, "him": response.imag})
+
+
+PAIR = ["--real", "hre", "--imag", "him", "--order", "5", "--scale", "25e6"]
+
+
+@pytest.mark.parametrize("f0, q", [(24.8e6, 1.618), (18e6, 0.9)])
+def test_pair_known_section(tmp_path, capsys, f0, q):
+    found = figures(capsys, ["pair", str(pair_record(tmp_path, f0=f0, q=q)), *PAIR])
+    assert found["f0_mhz"] == pytest.approx(f0 / 1e6, rel=2e-3)
+    assert found["q"] == pytest.approx(q, rel=2e-3)
+    assert found["k"] == pytest.approx(1.067, rel=1e-4)
+
+
+def test_pair_plain_second_order(tmp_path, capsys):
+    found = figures(capsys, ["pair", str(pair_record(tmp_path, extra=False)), *PAIR])
+    assert found["f0_mhz"] == pytest.approx(24.8, rel=1e-5)
+    assert found["q"] == pytest.approx(1.618, rel=1e-5)
+
+
+# listed miss: a section with two real poles has no pair to find, but the spare orders of the fit put
+# a complex pair elsewhere (76 MHz with the amplifier's pole and zero, beyond the 30 MHz sweep), and it
+# is reported as the section's
+@pytest.mark.xfail(strict=True, reason="a spurious pair of the fit is taken for the section's")
+@pytest.mark.parametrize("extra", [False, True])
+def test_pair_real_poles_fail(tmp_path, capsys, extra):
+    fails(capsys, ["pair", str(pair_record(tmp_path, q=0.3, extra=extra)), *PAIR], "pole pair")
+
+
+def test_pair_too_few_points_fail(tmp_path, capsys):
+    fails(capsys, ["pair", str(pair_record(tmp_path, points=8)), *PAIR], "too few")
+
+
+def test_pair_missing_column(tmp_path, capsys):
+    fails(capsys, ["pair", str(pair_record(tmp_path)), "--real", "hre", "--imag", "hx", "--order", "5",
+                   "--scale", "25e6"], "no column hx")
