@@ -2,17 +2,8 @@ hueline rejection of analog supply ripple at the differential output, normal mod
 .include ../cells/biquad1.spice
 .include ../cells/biquad2.spice
 .include ../cells/hueline.spice
+.include supply.inc
 .include core.inc
-
-* supplies as supply.inc, with 1 V of ac on vdda
-.param vdd=1.8 vddd=1.8 vcm=1.0
-vdda vdda 0 dc {vdd} ac 1
-vddd vddd 0 {vddd}
-iref 0 iref 10u
-riref iref 0 100meg
-rload outp outn 2k
-cloadp outp 0 1p
-cloadn outn 0 1p
 
 * input at common mode through 200 ohm per side
 vsp sp 0 {vcm}
@@ -23,6 +14,8 @@ rsn sn inn 200
 xdut inp inn outp outn iref pd_b en2 flat tst clamp fc vdda vddd 0 hueline_core
 
 .control
+* 1 v of ripple on vdda
+alter vdda acmag=1
 ac dec 100 1meg 25meg
 let rej = -db(v(outp) - v(outn))
 meas ac psrr_1m_db find rej at=1meg
