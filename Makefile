@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all run test deps sequencer unit logic headroom noise-table crossings layout picture clean
+.PHONY: all run test deps sequencer unit logic headroom noise-table crossings layout picture mapping model-records clean
 
 all: sequencer
 
@@ -69,6 +69,18 @@ JOBS ?= 4
 crossings: sequencer layout
 	signoff sim -j $(JOBS) crossings/hueline_crossings.toml ac hd3 stability testmode modes pdown \
 	  biquad1_block biquad2_block --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the model bench at the three corners; its parameters feed the production test's mapping, which
+# `make mapping` fits again and freezes in model/mapping.toml, and the records too long for sign-off
+MODEL_RUN = signoff sim -j 3 signoff/hueline.toml model --corner tt,ss_cold,ff_hot --out build/model
+MODEL_PARAMETERS = $(foreach corner,tt ss_cold ff_hot,build/model/spec/model/$(corner)/parameters.json)
+mapping: deps sequencer layout
+	$(MODEL_RUN)
+	$(PYTHON) model/derive_mapping.py $(MODEL_PARAMETERS) --run "$(MODEL_RUN)"
+
+model-records: deps sequencer layout
+	$(MODEL_RUN)
+	$(PYTHON) model/records.py $(MODEL_PARAMETERS) --run "$(MODEL_RUN)" -o doc/model_records.rst
 
 # everything from source, then sign-off of every configuration
 test: sequencer layout unit

@@ -5,11 +5,7 @@ import numpy as np
 
 import hueline_model as model
 
-# spread of a die around the process corners: the passives move on their own, since the kit's
-# resistor and capacitor corners are independent of the transistors', and the gain stages' ratio
-# resistors mismatch (sigma of K from the unit resistors' matching)
-RESISTOR_SPREAD = 0.08
-CAPACITOR_SPREAD = 0.06
+# the gain stages' ratio resistors mismatch; sigma of K from the unit resistors' matching
 K_SIGMA = 0.003
 SEED = 7
 
@@ -54,14 +50,27 @@ def with_k(corner, scale1, scale2):
     return replace(corner, gain=stages)
 
 
+def passive_scale(corners, position, value):
+    """The factor a passive takes at a position from -1 (its low corner, at ff_hot) to 1 (high, at ss_cold)."""
+    typical = value(corners["tt"])
+    extreme = value(corners["ss_cold"] if position > 0 else corners["ff_hot"])
+    return 1 + abs(position) * (extreme / typical - 1)
+
+
 def draw(corners, count, seed=SEED):
-    """count dies: each lies between tt and one extreme corner, with its own passives and K."""
+    """count dies. Each die's transistors lie between tt and one extreme corner, at a uniform share of the
+    way, and its resistors and capacitors each lie anywhere between their own low and high corners,
+    since the kit's passive corners are independent of the transistors'."""
     generator = np.random.default_rng(seed)
+    typical = corners["tt"]
     dies = []
     for index in range(count):
         extreme = corners["ss_cold"] if index % 2 == 0 else corners["ff_hot"]
-        die = blend(corners["tt"], extreme, generator.uniform(0, 1))
-        die = die.scaled(resistance=1 + generator.uniform(-RESISTOR_SPREAD, RESISTOR_SPREAD),
-                         capacitance=1 + generator.uniform(-CAPACITOR_SPREAD, CAPACITOR_SPREAD))
+        die = blend(typical, extreme, generator.uniform(0, 1))
+        die = replace(die, r0=typical.r0, r1=typical.r1, r2=typical.r2, c0=typical.c0, c1=typical.c1,
+                      c2=typical.c2, ground=dict(typical.ground))
+        resistance = passive_scale(corners, generator.uniform(-1, 1), lambda corner: corner.r1[0])
+        capacitance = passive_scale(corners, generator.uniform(-1, 1), lambda corner: corner.c1[0])
+        die = die.scaled(resistance=resistance, capacitance=capacitance)
         dies.append(with_k(die, *(1 + generator.normal(0, K_SIGMA, 2))))
     return dies

@@ -240,16 +240,16 @@ def peak(corner, mode=0):
     return float(grid[top]), float(level[top])
 
 
-def noise_density(corner, freq):
-    """Differential output noise density, V/rtHz, of every resistor and active block in normal mode.
+def noise_contributions(corner, freq):
+    """Differential output noise power density, V^2/Hz, of each group of sources in normal mode.
 
-    Each side's sources are independent, so the differential power is twice one side's. The active
-    blocks' densities are differential already and enter once."""
+    Each side's resistors are independent, so their differential power is twice one side's. The active
+    blocks' densities are differential already and enter once, each through the gain after its input."""
     freq = np.asarray(freq, float)
     net = network(corner, freq, 0)
     _, inverse, index = solve(net)
     out = index["o2"]
-    power = np.zeros(len(freq))
+    powers = {"resistors": np.zeros(len(freq))}
     for one, other, _, noise in net.branches:
         if noise is None:
             continue
@@ -258,10 +258,19 @@ def noise_density(corner, freq):
             transfer += inverse[:, out, index[one]]
         if other in index:
             transfer -= inverse[:, out, index[other]]
-        power += 2 * np.abs(transfer) ** 2 * noise
-    for _, node, _, impedance, thevenin in net.sources:
-        power += np.abs(inverse[:, out, index[node]] / impedance) ** 2 * thevenin
-    return np.sqrt(power)
+        powers["resistors"] += 2 * np.abs(transfer) ** 2 * noise
+    names = (("gain1", "ssf_p"), ("gain2", "ssf_n"))
+    for (stage_name, follower_name), stage, follower, (_, node, _, impedance, _) in zip(
+            names, corner.gain, corner.follower, net.sources):
+        through = np.abs(inverse[:, out, index[node]] / impedance * at(follower.gain, freq)) ** 2
+        powers[stage_name] = through * density(stage, freq) * np.abs(at(stage.gain, freq)) ** 2
+        powers[follower_name] = through * density(follower, freq)
+    return powers
+
+
+def noise_density(corner, freq):
+    """Differential output noise density, V/rtHz, in normal mode."""
+    return np.sqrt(sum(noise_contributions(corner, freq).values()))
 
 
 def noise_total(corner, low=10e3, high=100e6, points_per_decade=100):
