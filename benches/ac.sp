@@ -25,5 +25,12 @@ let peaking_db = vecmax(rel)
 let atten_100m_db = -a100
 let gain_db = g0
 print f3db_mhz peaking_db atten_100m_db gain_db
+
+* response for the datasheet's plot
+let hre = real(v(outp) - v(outn))
+let him = imag(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt hre him
 .endc
 .end

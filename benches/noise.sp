@@ -17,5 +17,11 @@ noise v(outp,outn) vsp dec 20 10k 100meg
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
+
+* spectrum for the datasheet's plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
 .endc
 .end
