@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all run test deps sequencer unit logic headroom noise-table crossings layout picture clean
+.PHONY: all run test deps sequencer unit logic headroom noise-table plots datasheet-table crossings layout picture clean
 
 all: sequencer
 
@@ -61,6 +61,19 @@ noise-table: deps
 	$(PYTHON) scripts/noise_table.py render tt=build/noise_table/spec/noise_table/tt/noise_devices.txt \
 	  ff_hot=build/noise_table/spec/noise_table/ff_hot/noise_devices.txt \
 	  --source "schematic of every block, $(NOISE_RUN)" -o doc/noise.rst
+
+# response, noise density and wake-up of the datasheet, from one run at the lock's corners
+PLOTS_RUN = signoff sim -j 2 signoff/hueline.toml ac noise wakeup --corner tt,ss_cold,ff_hot --samples 0 --out build/plots
+plots: deps sequencer layout
+	$(PLOTS_RUN)
+	$(PYTHON) scripts/plots.py build/plots -o doc
+
+# electrical table of the datasheet from the folder of a sign-off run, for example
+# make datasheet-table RUN=build/signoff/hueline LABEL="signoff run signoff/hueline.toml, clean clone"
+RUN ?= build/signoff/hueline
+LABEL ?= signoff run signoff/hueline.toml
+datasheet-table: deps
+	$(PYTHON) scripts/datasheet_table.py $(RUN) --run "$(LABEL)" -o doc/electrical.rst
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives that the
 # lock's corners leave out; recorded in doc/design_notes.rst, never part of sign-off
