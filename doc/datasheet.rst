@@ -1,0 +1,436 @@
+hueline datasheet
+=================
+
+hueline is a fully differential fifth-order Butterworth low-pass filter with a 25 MHz corner, built for
+the receive IF of an automotive FMCW radar on SKY130. It runs from 1.62 V to 1.98 V over -40 C to
+125 C, wakes from power-down under its own clocked sequencer, and lets a production tester read each
+of its two sections at the output pins through two test modes.
+
+The signal passes a passive RC pole, whose resistance includes the 200 ohm source, and two Sallen-Key
+biquads with Q 0.618 and Q 1.618. The active element of each biquad is a degenerated differential gain
+stage, which sets the loop gain K and the common mode, followed by a super source follower. The first
+follower is pMOS and the second nMOS. A mirror bias network fed from IREF supplies every stage, and a
+VDDD to VDDA level shifter carries each control of the sequencer to the analog switches.
+
+::
+
+               200R   R0          biquad1 (Q 0.618)            biquad2 (Q 1.618)
+     INP/INN --/\/--/\/--+---- R1 -+- R2 -+- gain1 - ssf_p -+-- R1 -+- R2 -+- gain2 - ssf_n -+--- OUTP/OUTN
+     (source)           C0*        C1*    C2*               |        C1     C2               |  2k diff, 1p each
+                         |         '--- fed back from out1 -'        '--- fed back from out2 '
+                                                          out1 ------ test TG (TM=1) -----> output pins
+      * opened by a switch at the rail-side plate in mode 2 (TM=2), so biquad1 becomes a flat buffer
+      IREF --> bias (mirrors, power-down, fast-charge) --> bias lines of every stage
+      CLK, EN, TM[1:0] --> sequencer (VDDD) --> level shifters --> power-down, fast-charge, clamp, mode switches
+
+Every analog block is built from the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The
+sequencer is synthesised to sky130_fd_sc_hd cells and simulated at transistor level with the filter.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - INP, INN
+     - input
+     - VDDA
+     - Differential input at 1.0 V common mode, driven through 200 ohm per side. The source resistance
+       is part of the input pole.
+   * - OUTP, OUTN
+     - output
+     - VDDA
+     - Differential output for 2 kohm differential and 1 pF per side. Its common mode settles at
+       0.30 V at tt (plot run, extracted). The output clamp shorts the two pins while EN is low and
+       during wake-up.
+   * - IREF
+     - input
+     - VDDA
+     - 10 uA reference current into the pin, returned to VSS.
+   * - CLK
+     - input
+     - VDDD
+     - 100 MHz clock of the sequencer.
+   * - EN
+     - input
+     - VDDD
+     - High enables the filter. Low powers it down and resets the sequencer at once.
+   * - TM0, TM1
+     - input
+     - VDDD
+     - Test mode code (TM1 TM0), synchronised to CLK.
+   * - READY
+     - output
+     - VDDD
+     - High once the output has settled after wake-up or a change of mode.
+   * - VDDA
+     - supply
+     -
+     - Analog supply, 1.62 V to 1.98 V.
+   * - VDDD
+     - supply
+     -
+     - Supply of the sequencer and of the level shifters' inputs, 1.62 V to 1.98 V, independent of
+       VDDA.
+   * - VSS
+     - ground
+     -
+     - Ground of both supplies.
+
+EN must be low while the supplies ramp, so that the sequencer starts from reset. Each level shifter
+is designed to settle in its power-down state, with the output clamp on, while VDDD is absent. No
+bench removes VDDD, so that state has not been simulated.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 14 70
+
+   * - EN
+     - TM1 TM0
+     - Mode
+     - Path to the output pins
+   * - 0
+     - any
+     - power-down
+     - None. The bias lines sit at the rails, every stage is off, the outputs are clamped together and
+       READY is low.
+   * - 1
+     - 0 0
+     - normal
+     - Input pole, biquad1 and biquad2.
+   * - 1
+     - 0 1
+     - test mode 1
+     - Input pole and biquad1 through the test transmission gate. gain2 and ssf_n are off.
+   * - 1
+     - 1 0
+     - test mode 2
+     - biquad2, behind biquad1 turned into a flat buffer of gain K1 by opening C0, C1 and C2.
+   * - 1
+     - 1 1
+     - reserved
+     - As in normal mode.
+
+The sequencer drives six controls, each through its own level shifter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Control
+     - High
+     - Action
+   * - pd_b
+     - from the third clock edge after EN rises
+     - Releases the power-down switches of the bias network and closes ssf_p's loop switches.
+   * - fc
+     - the first 6 cycles after pd_b
+     - Adds fast-charge current to the bias lines nb1, nb2 and pb2.
+   * - clamp
+     - in power-down and the first 20 cycles after pd_b
+     - Turns on the transmission gate between OUTP and OUTN.
+   * - en2
+     - normal mode and test mode 2
+     - Turns on biquad2's bias lines and ssf_n's loop switches. When it is low, ssf_n's M1 drain is
+       parked at VDDA, so that its well junction stays reverse biased under the test path.
+   * - tst
+     - test mode 1
+     - Turns on the test transmission gate from out1 to the output pins.
+   * - flat
+     - test mode 2
+     - Opens C0 and biquad1's C2 with nMOS switches to VSS and biquad1's C1 with a pMOS at out1.
+
+READY rises 32 cycles after pd_b, which is 343 ns after EN at 100 MHz (row ``wakeup_time``, sign-off
+run, extracted). A change of TM while EN is high
+is synchronised in the same way and restarts the sequence with READY low. In normal mode each
+capacitor switch of test mode 2 stays in series with its capacitor and reads 13.5 to 25.8 ohm over the
+corners (``testmode`` bench of the sign-off run, extracted).
+
+In test mode 2 the pins show biquad2's own peak. Its frequency lies within 1.4% of biquad2's peak in
+place at every corner (row ``tm2_peak_error``). In test mode 1 the pins and biquad2's passives load
+out1, so the first section's -3 dB frequency reads 14.28, 12.67 and 14.85 MHz at the pins against
+15.62, 13.36 and 16.88 MHz in place at tt, ss_cold and ff_hot, which is 8.6%, 5.1% and 12.1% low
+(``testmode`` bench of the sign-off run, extracted).
+
+Electrical characteristics
+--------------------------
+
+The filter's benches drive the input at 1.0 V common mode through 200 ohm per side, feed 10 uA into
+IREF and load the output with 2 kohm differential and 1 pF per side. The benches of the whole circuit
+(``wakeup``, ``function``, ``power`` and ``pdown``) drive CLK, EN and TM with 100 ps edges through
+50 ohm, and the others hold the sequencer's outputs static through 1 kohm. The corners of the
+specification's lock are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA
+     - VDDD
+     - Temperature
+     - res_high_po and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 1.62 V
+     - 125 C
+     - low
+
+The figures in this datasheet come from the runs below. biquad2 is the only drawn block. Where a run
+names it extracted, its netlist is Magic's extraction of ``build/layout/biquad2.gds`` with wiring
+capacitance, and every other block is simulated from its schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - Run
+     - Command
+     - biquad2
+   * - sign-off run
+     - ``signoff run signoff/hueline.toml`` by ``.ci/run`` in a clean clone of commit 3bac1bc
+     - extracted
+   * - block sign-off run
+     - ``signoff run signoff/biquad2.toml`` in the same clone
+     - extracted
+   * - plot run
+     - ``make plots``, which runs ``signoff sim -j 2 signoff/hueline.toml ac noise wakeup --corner
+       tt,ss_cold,ff_hot --samples 0 --out build/plots``
+     - extracted
+   * - supply run
+     - ``signoff sim -j 2 signoff/hueline.toml psrr --corner tt,ss_cold,ff_hot --samples 5 --out
+       build/psrr``
+     - extracted
+   * - headroom run
+     - ``make headroom HEADROOM_CORNERS=ss_cold``
+     - schematic
+   * - noise table run
+     - ``make noise-table``
+     - schematic
+   * - crossing run
+     - ``make crossings``, no mismatch
+     - extracted
+
+The table below holds every row of the specification and every row of the project's own, from the
+sign-off run. A range is the spread over the fixed-seed mismatch samples named beside it. An empty
+cell is a corner at which the row is not held. ``corner_3db`` and ``peaking`` draw their samples at tt
+alone, and ``corner_3db_corners`` and ``peaking_corners`` hold the same limits at every corner. The
+Source column says what was simulated, read from the netlists that the run wrote, and a stretch row
+gates nothing.
+
+.. include:: electrical.rst
+
+Frequency response
+------------------
+
+.. figure:: response.png
+
+   Differential gain over its DC gain in normal mode, against the ideal fifth-order Butterworth
+   response at 25 MHz (plot run, biquad2 extracted, no mismatch).
+
+The nominal corner is 24.01, 21.57 and 25.51 MHz at tt, ss_cold and ff_hot, with a DC gain of 1.97,
+2.14 and 1.39 dB and no peaking (plot run, extracted). Above 100 MHz the response no longer falls and
+stays between -53 and -61 dB up to 300 MHz.
+
+Output noise
+------------
+
+.. figure:: noise_density.png
+
+   Differential output noise density in normal mode from .noise (plot run, biquad2 extracted).
+
+The density falls from about 126 nV/rtHz at 10 kHz to a floor of 31 to 34 nV/rtHz near 2 MHz, and
+peaks at 95 to 99 nV/rtHz between 20 and 25 MHz, because noise that enters the second section passes
+it with the section's own gain. Integrated from 10 kHz to 100 MHz it gives 425, 412 and 440 uVrms at
+tt, ss_cold and ff_hot (plot run, extracted).
+
+The contributions of each block and device class are tabulated in "Noise contributions" (noise table
+run). That run keeps every block on its schematic, because the grouping by block needs each device's
+instance path, and its totals are 450 uVrms at tt and 465 uVrms at ff_hot. gain2 gives 52% of the
+noise power at tt, gain1 17% and the passives of biquad2 14%.
+
+Wake-up
+-------
+
+.. figure:: wakeup.png
+
+   Wake-up from power-down at tt, with EN and READY as a share of VDDD and the output's common mode
+   and differential voltage (plot run, biquad2 extracted, no mismatch).
+
+Without mismatch the differential output shows only the switching of the controls. The settling row
+``wakeup_settled`` therefore runs 5 mismatch samples at each corner, and the output lies within
+0.38 mV of its settled value from READY on (sign-off run, extracted).
+
+Supply rejection
+----------------
+
+1 V of ripple on VDDA is compared with the differential output in normal mode, with the input at
+common mode. The table gives the worst of 5 mismatch samples at each corner (supply run, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 MHz
+     - 10 MHz
+     - 25 MHz
+   * - tt
+     - 52.2 dB
+     - 38.3 dB
+     - 29.2 dB
+   * - ss_cold
+     - 49.8 dB
+     - 36.8 dB
+     - 29.8 dB
+   * - ff_hot
+     - 54.7 dB
+     - 40.1 dB
+     - 30.1 dB
+
+One side of out1 follows VDDA within 1.0 to 1.4 dB at 25 MHz, because gain1's diode loads hang from
+VDDA, so the rejection at the output rests on matching. Ripple on VDDD was not simulated.
+
+Input common-mode range
+-----------------------
+
+The input common mode is 1.0 V. At ss_cold, with 400 mVpp at the output, gain1's shared tail keeps
+114 mV of saturation margin at 1.0 V input, and its input pair keeps 119 mV in normal mode and 101 mV
+in test mode 1 at 1.05 V input. At 0.9 V input the tail keeps 39 mV. The input range is therefore
+1.0 V to 1.05 V, the range over which gain1 keeps at least 0.1 V at ss_cold. Elsewhere in the signal
+path the lowest margins at ss_cold are those of ssf_p's M2 at the output peak, 18 mV in normal mode and
+test mode 2 and -1 mV in test mode 1, and of gain2's folding sources, 65 mV. Every figure of this
+section comes from the headroom run (schematic), and the one at 0.9 V from the same script with
+``--vcm-low 0.9 --vcm-high 1.0``.
+
+Crossings
+---------
+
+The lock's corners pair slow transistors with slow passives and cold, and fast with fast and hot.
+Each block's shortest bench was also run once at the crossings below (crossing run, biquad2
+extracted, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Crossing
+     - Corner (MHz)
+     - HD3 (dBc)
+     - Phase margin, ssf_p and ssf_n (deg)
+   * - ss, 1.62 V, -40 C, slow passives
+     - 21.57
+     - -41.2
+     - 54 and 55
+   * - tt, 1.62 V, 125 C
+     - 21.39
+     - -42.8
+     - 65 and 72
+   * - ff, 1.62 V, 125 C, fast passives
+     - 24.02
+     - -41.5
+     - 68 and 73
+   * - tt, 1.62 V, 125 C, slow passives
+     - 17.54
+     - -41.3
+     - 65 and 74
+   * - ss, 1.62 V, 125 C, slow passives
+     - 18.89
+     - -42.4
+     - 62 and 72
+   * - ff, 1.62 V, 125 C, slow passives
+     - 15.70
+     - -39.7
+     - 68 and 77
+   * - ff, 1.98 V, -40 C, fast passives
+     - 29.23
+     - -42.0
+     - 59 and 72
+   * - sf, 1.8 V, 27 C
+     - 24.17
+     - -43.4
+     - 57 and 72
+   * - fs, 1.8 V, 27 C
+     - 23.68
+     - -44.1
+     - 60 and 73
+
+Power-down current stays under 0.04 uA, the test-mode level shifts under 2 nV, and test mode 2 reads
+biquad2's peak within 2.1% at every crossing. Two cases miss the specification and are listed in
+``signoff/pending``:
+
+* With slow passives at 125 C the corner falls below 20 MHz. The passives alone put it near
+  19.4 MHz there (an RC product of 1.28 times nominal), which no untrimmed design avoids, and at
+  1.62 V the followers' loss of gain when hot takes a further 10% (tt) to 19% (ff).
+* With fast transistors, slow passives, 125 C and 1.62 V, HD3 reads -39.7 dBc. The output level
+  follows gain2's load resistors while the gate-source voltage of ssf_n's M2 follows the transistors,
+  so ssf_n's M1 keeps only 65 mV of drain margin at the output peak.
+
+Temperature behaviour of the passives
+-------------------------------------
+
+The corner's temperature behaviour rests on the kit model's resistor heads, which carry no
+temperature coefficient in the simulated models (``libs.tech/combined``). The body of res_high_po
+has +514 ppm/K there. The kit's source data give the head a coefficient of -430 ppm/K. Case V1 of the
+design review estimates from it an RC product of 1.276 times nominal at ss_cold, against the 1.210
+simulated. If the corner scaled with the RC product, that would lower it by about 5% at ss_cold and
+bring the lowest sample there (21.26 MHz in the sign-off run) near 20.2 MHz. Neither figure was
+simulated.
+
+Layout
+------
+
+biquad2 (gain2, ssf_n and the section's passives) is drawn in Magic from the kit's device generators
+and measures 410 x 306 um (125467 um2, bounding box of ``build/layout/biquad2.gds`` from ``make
+layout``). The block sign-off run reports no DRC error, an LVS match of 73 devices and 13 ports, and
+5178 fF of extracted wiring capacitance. Its phase margin of ssf_n's loop on the block alone is
+80.5, 60.1 and 80.0 degrees at tt, ss_cold and ff_hot (block sign-off run, extracted). The other
+blocks are not laid out.
+
+Not run
+-------
+
+The following was not simulated or not built, and no figure in this datasheet covers it:
+
+* Noise of the clocked parts. ngspice has no periodic noise analysis and its devices are silent in
+  transient, so the noise row comes from .noise with the controls held static, and neither the
+  sequencer's switching nor clock feedthrough into the output is in any noise figure.
+* Coupling between VDDD, VSS and the substrate, and ripple on VDDD. The benches drive each supply
+  from its own source, and the supply run puts ripple on VDDA alone.
+* Layout of every block but biquad2, and so the wiring of the top level. Those blocks carry estimated
+  wire loads. The extraction of biquad2 holds capacitance only, with no wiring resistance or
+  inductance. The sequencer's OpenROAD layout is timed, but the filter's runs simulate its synthesised
+  netlist without the routed wiring.
+* Supply ramps, and the level shifters' state without VDDD. EN is assumed low while the supplies
+  come up.
+* Mismatch beyond the rows that ask for it. The corner and peaking rows and the settling row run 5
+  fixed-seed samples at each corner, the offset row 30 at tt and the supply run 5 at each corner.
+  Every other figure is nominal.
+* Mismatch at the crossings, and every bench there other than ``ac``, ``hd3``, ``stability``,
+  ``testmode``, ``modes``, ``pdown``, ``biquad1_block`` and ``biquad2_block``. Noise, wake-up and
+  power were not run at the crossings.
+* Power at corners other than tt, and power-down current at corners other than ff_hot.
+* Distortion at other frequencies and levels than the HD3 row's 4 MHz and 400 mVpp, and IIP3 at
+  corners other than tt.
+* The rows ``model_corner`` and ``testmode_corner``, which have no figure in the sign-off run.
+* The head resistance's temperature coefficient of the kit's source data, as described above.

@@ -124,6 +124,8 @@ that everything that failed is listed in `signoff/pending`.
 | `make headroom` | saturation margin of every device at tt, ss_cold and ff_hot, or at a crossing (`AT="--temp 125 --vdd 1.62"`) |
 | `make crossings` | each block's shortest bench at the crossings outside the lock's corners, outside sign-off |
 | `make noise-table` | rewrites `doc/noise.rst` from a `.noise` run at tt and ff_hot |
+| `make plots` | runs `ac`, `noise` and `wakeup` at tt, ss_cold and ff_hot and redraws the datasheet's plots in `doc/` |
+| `make datasheet-table RUN=folder` | rewrites `doc/electrical.rst` from the folder of a sign-off run (`LABEL="..."` names the run) |
 | `make logic` | the sequencer's self-checking bench and reset test in Icarus |
 | `make layout` | draws biquad2 in Magic into `build/layout/biquad2.gds` |
 | `make picture` | renders `doc/biquad2_layout.png` from the layout with KLayout |
@@ -140,5 +142,5 @@ that everything that failed is listed in `signoff/pending`.
 | `layout/` | the Magic script that draws biquad2, its wrapper and the picture script |
 | `flow/` | OpenROAD flow settings of the sequencer |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | review table, design notes, noise table, corner budget and the layout picture |
+| `doc/` | datasheet with its electrical table and plots, review table, design notes, noise table, corner budget and the layout picture |
 | `tests/` | unit tests, test cases and planted faults |
