@@ -53,6 +53,9 @@ def load_config(path, root=ROOT):
 
     if not corners:
         raise TableError(f"{path} and its includes define no corner")
+    for row in rows:
+        if not isinstance(row.get("name"), str) or "." not in str(row.get("figure", "")):
+            raise TableError(f"a row of {path} or its includes has no name or no figure BENCH.NAME: {row}")
     names = [row["name"] for row in rows]
     repeated = {name for name in names if names.count(name) > 1}
     if repeated:
@@ -263,11 +266,12 @@ def main(argv=None):
     options.add_argument("folder", type=Path, help="the run's folder, holding spec/values.csv, netlists and report.json")
     options.add_argument("--run", required=True, help="the command and place of the run, for the table's comment")
     options.add_argument("--config", type=Path, default=ROOT / "signoff/hueline.toml")
+    options.add_argument("--root", type=Path, default=ROOT, help="the project root, which includes are relative to")
     options.add_argument("-o", "--output", type=Path, default=ROOT / "doc/electrical.rst")
     arguments = options.parse_args(argv)
 
     try:
-        text = build(arguments.folder, arguments.config, arguments.run)
+        text = build(arguments.folder, arguments.config, arguments.run, arguments.root)
     except TableError as error:
         print(f"datasheet_table.py: {error}", file=sys.stderr)
         return 1

@@ -290,6 +290,14 @@ def test_missing_report_fails(tmp_path):
         datasheet_table.build(run, tmp_path / "signoff/test.toml", "test", root=tmp_path)
 
 
+def test_row_without_figure_name_fails(tmp_path):
+    project(tmp_path)
+    limits = tmp_path / "signoff/test.limits.toml"
+    limits.write_text(limits.read_text().replace('figure = "power.p_mw"\n', ""))
+    with pytest.raises(TableError, match="no figure"):
+        datasheet_table.load_config(tmp_path / "signoff/test.toml", root=tmp_path)
+
+
 def test_project_configuration_loads():
     rows, benches, corners = datasheet_table.load_config(ROOT / "signoff/hueline.toml")
     names = [row["name"] for row in rows]
@@ -297,3 +305,12 @@ def test_project_configuration_loads():
     assert {"corner_3db", "model_corner", "testmode_corner", "tm1_shift"} <= set(names)
     assert {row["origin"] for row in rows if row["name"] == "tm1_shift"} == {"own"}
     assert "command" in benches["logic"]
+
+
+def test_command_line_exits_non_zero_and_writes_nothing(tmp_path, capsys):
+    run = project(tmp_path, values=VALUES + ["noise,tt,425.3,uV"])
+    output = tmp_path / "electrical.rst"
+    assert datasheet_table.main([str(run), "--run", "test", "--config", str(tmp_path / "signoff/test.toml"),
+                                 "--root", str(tmp_path), "-o", str(output)]) == 1
+    assert "fields" in capsys.readouterr().err
+    assert not output.exists()
