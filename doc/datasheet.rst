@@ -231,6 +231,10 @@ capacitance, and every other block is simulated from its schematic with estimate
    * - crossing run
      - ``make crossings``, no mismatch
      - extracted
+   * - model run
+     - ``make mapping``, which runs ``signoff sim -j 3 signoff/hueline.toml model --corner
+       tt,ss_cold,ff_hot --out build/model``
+     - extracted
 
 The table below holds every row of the specification and every row of the project's own, from the
 sign-off run. A range is the spread over the fixed-seed mismatch samples named beside it. An empty
@@ -322,6 +326,160 @@ path the lowest margins at ss_cold are those of ssf_p's M2 at the output peak, 1
 test mode 2 and -1 mV in test mode 1, and of gain2's folding sources, 65 mV. Every figure of this
 section comes from the headroom run (schematic), and the one at 0.9 V from the same script with
 ``--vcm-low 0.9 --vcm-high 1.0``.
+
+Error and noise model
+---------------------
+
+``model/hueline_model.py`` holds the filter as the nodal equations of one side of the differential
+circuit. The input pole, both Sallen-Key sections, the capacitor switches, the wiring to ground and the
+pins' load are admittances between the model's nodes. Each gain stage is its gain K(s) into the
+follower's gate and its input admittance. Each follower is a Thevenin source, its open-circuit gain
+A(s) from the gate behind its output impedance Zo(s). Every block's transfer function is a
+``control`` transfer function fitted by ``scipy`` to a block bench below 60 MHz. The next stage loads
+each stage through the network itself, so no loading is assumed.
+
+The ``model`` bench of ``signoff/hueline.toml`` takes every parameter from block benches at the same
+corner, never from the filter's response:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block bench
+     - What it gives the model
+   * - ``active1``
+     - gain1 driving ssf_p with out1 open: K1(s), gain1's input admittance, A1(s) and, with the input
+       held, Zo1(s). The noise at the gate over K1 is gain1's input-referred density, and what the
+       output adds over A1 is ssf_p's.
+   * - ``active2``
+     - The same for gain2 and ssf_n, on biquad2's extraction less its resistors and capacitors, so
+       that the wiring of the drawn active part is in K2, A2, Zo2 and the input admittance. In mode 1
+       it also gives the switched-off input and output admittances.
+   * - passives
+     - Each kit resistor and MIM capacitor of the pole, biquad1 and biquad2 simulated alone at the
+       corner, and the wiring capacitors of the netlists (biquad2's from its extraction), folded into
+       the model's nodes as the mean of the two sides.
+   * - ``switches``, ``testpath``
+     - The capacitor switches' resistance in normal mode and capacitance when open, and the test
+       transmission gate as a two-port in mode 1.
+
+Each gain stage's and follower's noise is a white density with a 1/f corner, and every resistor adds
+4kTR. The model adds each source's power through its own transfer function to the output and
+integrates from 10 kHz to 100 MHz. The model run (``make mapping``, which runs ``signoff sim -j 3
+signoff/hueline.toml model --corner tt,ss_cold,ff_hot --out build/model``, biquad2 extracted) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - corner, transistors (MHz)
+     - 24.02
+     - 21.60
+     - 25.55
+   * - corner, model (MHz)
+     - 23.91
+     - 21.52
+     - 25.46
+   * - model against transistors (row ``model_corner``, at most 5%)
+     - 0.47%
+     - 0.36%
+     - 0.35%
+   * - noise, .noise on transistors (uVrms)
+     - 425
+     - 412
+     - 440
+   * - noise, model (uVrms)
+     - 440
+     - 414
+     - 454
+   * - noise, model against .noise
+     - +3.5%
+     - +0.5%
+     - +3.2%
+   * - K1, K2
+     - 1.341, 1.083
+     - 1.319, 1.076
+     - 1.337, 1.090
+   * - A1, A2 (DC)
+     - 0.877, 0.988
+     - 0.913, 0.990
+     - 0.822, 0.985
+   * - Zo1, Zo2 at DC (ohm)
+     - 49.0, 2.9
+     - 33.4, 2.5
+     - 73.0, 3.8
+   * - input-referred white noise of gain1, ssf_p, gain2, ssf_n (nV/rtHz)
+     - 9.5, 6.9, 14.1, 4.0
+     - 8.6, 5.8, 13.6, 3.6
+     - 10.8, 8.2, 15.1, 4.9
+
+``make model-records`` uses the same parameters for the records too long for sign-off, in
+Model records (``doc/model_records.rst``, model only): the corner and peaking over 1000 model dies, and the output noise
+density with each block's share. Over those dies the corner spans 18.7 to 30.4 MHz. 20 dies fall
+below 20 MHz, all with transistors toward ff_hot and both passives near their high corners, and 4 peak
+above 1 dB (at most 1.29 dB), all with transistors toward ss_cold and fast passives. These are the
+crossings that the section "Crossings" lists.
+
+Production test
+---------------
+
+A tester reads each die at the pins in the two test modes and maps the readings to the normal-mode
+corner with one function whose coefficients are the same for every die. Block benches are never
+needed.
+
+1. Power the die, drive the input at 1.0 V common mode through 200 ohm per side and load the output
+   with 2 kohm differential and 1 pF per side, as in the benches. The mode-1 reading depends on this
+   load, since out1 drives the pins.
+2. Select test mode 1 (TM1 TM0 = 0 1) and wait for READY. Apply a differential tone of at most 100 mVpp
+   at 1 MHz and at 10, 11, ..., 20 MHz, and read the differential output. f1 is the frequency at
+   which the gain falls 3 dB below the gain at 1 MHz, interpolated in log frequency between the two
+   readings that straddle it.
+3. Select test mode 2 (TM1 TM0 = 1 0) and wait for READY. Read the gain at 1 MHz and at 14, 15, ...,
+   32 MHz. The peak frequency fpk and height hpk (in dB above the 1 MHz gain) come from a parabola
+   through the highest reading and its two neighbours.
+4. The corner is fc = exp(a + b ln f1 + c ln fpk + d hpk), with f1, fpk and fc in MHz and a =
+   0.000556, b = 0.38270, c = 0.66965, d = 0.019253 per dB.
+
+``model/testmode.py`` holds steps 2 to 4. The coefficients in ``model/mapping.toml`` were fitted by
+``model/derive_mapping.py`` on 403 model dies (the three corners and 400 drawn dies as in
+Model records) and are frozen. On those dies the mapping misses the model's corner by at most
+1.02% (rms 0.26%). The model bench feeds the mapping the transistors' readings at the pins (biquad2
+extracted) and compares its answer with the transistors' corner in normal mode:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model run)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f1 (MHz)
+     - 14.29
+     - 12.68
+     - 14.87
+   * - fpk (MHz), hpk (dB)
+     - 21.90, 4.77
+     - 19.62, 5.21
+     - 23.66, 4.36
+   * - mapped corner (MHz)
+     - 23.98
+     - 21.46
+     - 25.44
+   * - against the transistors (row ``testmode_corner``, at most 5%)
+     - 0.17%
+     - 0.63%
+     - 0.43%
+
+The fitted dies read f1 from 10.5 to 18.8 MHz, fpk from 18.4 to 25.6 MHz and hpk from 4.16 to
+5.75 dB. A die whose readings fall outside that range is outside the mapping's fit and must be
+rejected rather than mapped. The planted fault ``gain2_load_unit_count`` (six load units in each of
+gain2's load resistors instead of five) reads a peak of only 1.8 dB, and the mapping then misses its
+corner by 7.6 to 10.5%, which sign-off catches.
 
 Crossings
 ---------
@@ -432,5 +590,8 @@ The following was not simulated or not built, and no figure in this datasheet co
 * Power at corners other than tt, and power-down current at corners other than ff_hot.
 * Distortion at other frequencies and levels than the HD3 row's 4 MHz and 400 mVpp, and IIP3 at
   corners other than tt.
-* The rows ``model_corner`` and ``testmode_corner``, which have no figure in the sign-off run.
+* The model's own limits. It is linear, so distortion, headroom and the wake-up transient are never
+  modelled, and its blocks are fitted below 60 MHz, so its response above about 60 MHz is not
+  compared with the transistors. The production test's mapping was checked at the three corners
+  alone, never at the crossings or under mismatch on transistors.
 * The head resistance's temperature coefficient of the kit's source data, as described above.

@@ -45,15 +45,16 @@ printed the figure.
 | mode 2 peak above the DC gain | at least 2 dB | 4.77 dB | 5.21 dB | 4.36 dB | testmode |
 | mode 2 peak against biquad2 in place | at most 5% | 1.39% | 1.39% | 0.46% | testmode |
 | mode 1 and mode 2 level shifts | at most 1 mV | under 2 nV | under 2 nV | under 2 nV | modes |
-| model and test-mode corner | at most 5% | not built | | | model |
+| model's corner against the transistors' | at most 5% | 0.47% | 0.36% | 0.35% | model |
+| test-mode mapping's corner against the transistors' | at most 5% | 0.17% | 0.63% | 0.43% | model |
 | untrimmed offset sigma, 30 samples (stretch) | at most 8 mV | 5.1 mV | | | offset |
 | two-tone IIP3 (stretch) | at least 0 dBV | 3.8 dBV | | | iip3 |
 
 The sequencer's logic bench and reset test report 0 failures and 0 unknowns (Icarus, RTL and gate level),
 and its OpenROAD run on sky130hd has 0 violations and 0.652 ns and 0.161 ns of worst slack at the slow and
-fast corners. The run ends in SIGNOFF OPEN, because the model and the test-mode mapping are not built, and
-both rows stand in `signoff/pending` with the crossings that miss. `signoff run signoff/biquad2.toml` ends
-in SIGNOFF PASS.
+fast corners. Every row of the specification is met at every corner. `signoff/pending` lists the
+crossings outside the lock's corners that miss, with their reasons. `signoff run signoff/biquad2.toml`
+ends in SIGNOFF PASS.
 
 The supply rejection (`psrr`, 1 V of ripple on VDDA, worst of 5 samples at each corner, biquad2 extracted)
 is at least 49.8 dB at 1 MHz, 36.8 dB at 10 MHz and 29.2 dB at 25 MHz. The input common mode is 1.0 V, and
@@ -84,6 +85,27 @@ and the bias lines are the remainder.
 The `testmode` bench compares each reading with its section in place. Mode 2 shows biquad2's peak
 within 1.4% of its frequency in place. Mode 1 reads the first section's -3 dB frequency 8.6%, 5.1% and
 12.1% low at tt, ss_cold and ff_hot, because the pins load out1.
+
+## Model and production test
+
+`model/hueline_model.py` is the filter's error and noise model: the nodal equations of one side of the
+circuit, with each gain stage's K(s) and input admittance, each follower's gain, output impedance and
+noise as `control` transfer functions fitted by `scipy`, and every resistor and capacitor at the corner.
+The `model` bench (`model/bench.py`) takes those parameters from block benches at each corner, with
+biquad2's passives and active part from its extraction, and compares the model with the whole filter
+on transistors. It also takes the production test's readings at the pins in test modes 1 and 2 and
+maps them to the corner with the frozen coefficients of `model/mapping.toml`.
+
+| Figure (model run, biquad2 extracted) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| corner, transistors | 24.02 MHz | 21.60 MHz | 25.55 MHz |
+| corner, model | 23.91 MHz | 21.52 MHz | 25.46 MHz |
+| corner, mapped from the test readings | 23.98 MHz | 21.46 MHz | 25.44 MHz |
+| noise, model against .noise | +3.5% | +0.5% | +3.2% |
+
+The test procedure and the mapping are in `doc/datasheet.rst`. `make model-records` writes
+`doc/model_records.rst`: over 1000 model dies the corner spans 18.7 to 30.4 MHz, with 20 dies below
+20 MHz and 4 above 1 dB of peaking, at the crossings that `signoff/pending` lists.
 
 ## Layout
 
@@ -126,6 +148,8 @@ that everything that failed is listed in `signoff/pending`.
 | `make noise-table` | rewrites `doc/noise.rst` from a `.noise` run at tt and ff_hot |
 | `make plots` | runs `ac`, `noise` and `wakeup` at tt, ss_cold and ff_hot and redraws the datasheet's plots in `doc/` |
 | `make datasheet-table RUN=folder` | rewrites `doc/electrical.rst` from the folder of a sign-off run (`LABEL="..."` names the run) |
+| `make mapping` | runs the `model` bench at tt, ss_cold and ff_hot and fits the test mapping's coefficients again into `model/mapping.toml` |
+| `make model-records` | runs the `model` bench and writes the corner, peaking and noise records of the model to `doc/model_records.rst` |
 | `make logic` | the sequencer's self-checking bench and reset test in Icarus |
 | `make layout` | draws biquad2 in Magic into `build/layout/biquad2.gds` |
 | `make picture` | renders `doc/biquad2_layout.png` from the layout with KLayout |
@@ -137,6 +161,7 @@ that everything that failed is listed in `signoff/pending`.
 | `cells/` | one SPICE subcircuit a block; `sequencer.spice` is generated from `rtl/` |
 | `rtl/` | the wake-up sequencer and its testbenches |
 | `benches/` | ngspice decks of the sign-off and block benches, and `measure.py` |
+| `model/` | the error and noise model, its block benches (`model/decks/`), the `model` bench, the test mapping and its coefficients, and the records |
 | `scripts/` | synthesis, netlist conversion, logic bench, flow, headroom, noise table and passive solve scripts |
 | `crossings/` | the configuration of the crossings, run by `make crossings` |
 | `layout/` | the Magic script that draws biquad2, its wrapper and the picture script |
