@@ -381,13 +381,13 @@ signoff/hueline.toml model --corner tt,ss_cold,ff_hot --out build/model``, biqua
      - 21.60
      - 25.55
    * - corner, model (MHz)
-     - 23.91
+     - 23.90
      - 21.52
-     - 25.46
+     - 25.45
    * - model against transistors (row ``model_corner``, at most 5%)
-     - 0.47%
-     - 0.36%
-     - 0.35%
+     - 0.48%
+     - 0.38%
+     - 0.37%
    * - noise, .noise on transistors (uVrms)
      - 425
      - 412
@@ -442,7 +442,7 @@ needed.
    32 MHz. The peak frequency fpk and height hpk (in dB above the 1 MHz gain) come from a parabola
    through the highest reading and its two neighbours.
 4. The corner is fc = exp(a + b ln f1 + c ln fpk + d hpk), with f1, fpk and fc in MHz and a =
-   0.000556, b = 0.38270, c = 0.66965, d = 0.019253 per dB.
+   -0.000304, b = 0.38261, c = 0.66996, d = 0.019289 per dB.
 
 ``model/testmode.py`` holds steps 2 to 4. The coefficients in ``model/mapping.toml`` were fitted by
 ``model/derive_mapping.py`` on 403 model dies (the three corners and 400 drawn dies as in

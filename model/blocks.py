@@ -12,14 +12,15 @@ from hueline_model import Corner, Follower, Stage
 ROOT = spice.ROOT
 FIT_HZ = 60e6
 
-# the model's nodes for each cell's nets; an n-side net maps to its node with a leading "-"
+# the model's nodes for each cell's nets; an n-side net maps to its node with a leading "-".
+# testmux's out1 side is left out, since the follower's own bench carries the test mux already
 NETS = {
     "pole": {"inp": "in", "inn": "-in", "outp": "p", "outn": "-p", "cp": "p0", "cn": "-p0"},
     "biquad1": {"inp": "p", "inn": "-p", "ap": "a1", "an": "-a1", "bp": "b1", "bn": "-b1", "c1p": "s1",
                 "c1n": "-s1", "c2p": "s2", "c2n": "-s2", "outp": "o1", "outn": "-o1"},
     "biquad2": {"inp": "o1", "inn": "-o1", "ap": "a2", "an": "-a2", "bp": "b2", "bn": "-b2", "outp": "o2",
                 "outn": "-o2"},
-    "testmux": {"out1p": "o1", "out1n": "-o1", "outp": "o2", "outn": "-o2"},
+    "testmux": {"outp": "o2", "outn": "-o2"},
 }
 
 # the ends of each designed element; every other capacitance goes to ground at its node

@@ -11,8 +11,7 @@ from fit import at
 BOLTZMANN = 1.380649e-23
 BUTTERWORTH_HZ = 25e6
 
-# normal, test mode 1 (pole and biquad1 at the pins), test mode 2 (biquad2 behind a flat first section)
-MODES = (0, 1, 2)
+# modes: 0 normal, 1 the pole and biquad1 at the pins, 2 biquad2 behind a flat first section
 
 
 class ModelError(Exception):

@@ -3,12 +3,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, column, read_table  # noqa: E402
+from measure import column, read_table  # noqa: E402
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -213,3 +214,77 @@ def test_mapping_fails_without_its_coefficients(tmp_path):
         testmode.coefficients(tmp_path / "absent.toml")
     with pytest.raises(testmode.ReadingError, match="missing"):
         testmode.mapped_corner(0.0, 21.9e6, 4.8)
+
+
+# the deck runner
+
+def test_deck_puts_the_corner_last_and_makes_includes_absolute():
+    import spice
+
+    text = spice.deck("switches", overrides={"out_dc": 1.6}, header="/run/header.spice",
+                      netlist="/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[-1] == ".end"
+    assert lines[-3:-1] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".param out_dc=1.6" in lines
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert all(Path(path).is_absolute() for path in includes)
+    assert str(ROOT / "benches" / "supply.inc") in includes
+
+
+def test_printed_reads_figures_and_refuses_an_error():
+    import spice
+
+    log = "Circuit: x\nron_c0 = 1.5728e+01\nnoise = text\n  coff_c0 = 1.7e-14\n"
+    assert spice.printed(log) == {"ron_c0": pytest.approx(15.728), "coff_c0": pytest.approx(1.7e-14)}
+    with pytest.raises(spice.SpiceError, match="ngspice"):
+        spice.printed(log + "Error: no such vector ron_c9\n")
+
+
+def test_points_refuse_other_frequencies(tmp_path):
+    import bench
+
+    path = tmp_path / "points.txt"
+    rows = ["frequency hre him"] + [f"{f:.6e} 1.0 0.0" for f in testmode.MODE1_HZ]
+    path.write_text("\n".join(rows) + "\n")
+    assert len(bench.points(path, testmode.MODE1_HZ)) == len(testmode.MODE1_HZ)
+    with pytest.raises(Exception, match="test frequencies"):
+        bench.points(path, testmode.MODE2_HZ)
+
+
+# the records and the mapping's fit
+
+def test_peaking_of_the_second_section_alone():
+    import records
+
+    corner = ideal_corner(1.0, 1.07)
+    # the pole and biquad1 shrink to a flat buffer, leaving biquad2's pair
+    corner = dataclasses.replace(corner, c0=1e-18, c1=(1e-18, corner.c1[1]), c2=(1e-18, corner.c2[1]))
+    r, c1, c2, k = 2000.0, 5.9e-12, 0.9e-12, 1.07
+    q = math.sqrt(c1 * c2) * r / (2 * r * c2 + r * c1 * (1 - k))
+    expected = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q ** 2)))
+    assert records.peaking_db(corner) == pytest.approx(expected, abs=0.02)
+    assert records.peaking_db(ideal_corner(1.0, 1.0)) < 0.05
+
+
+@pytest.mark.parametrize("side", [-0.3, 0.3])
+def test_mode2_peak_between_readings_on_either_side(side):
+    step = testmode.MODE2_HZ[1] - testmode.MODE2_HZ[0]
+    top = testmode.MODE2_HZ[9] + side * step
+    levels = 5.0 - ((testmode.MODE2_HZ - top) / step) ** 2
+    peak_hz, height_db = testmode.mode2_peak(levels)
+    assert peak_hz == pytest.approx(top, rel=1e-9)
+    assert height_db == pytest.approx(5.0, abs=1e-9)
+
+
+def test_mapping_fit_recovers_a_known_law():
+    import derive_mapping
+
+    generator = np.random.default_rng(3)
+    f1 = generator.uniform(11e6, 18e6, 50)
+    peak = generator.uniform(18e6, 25e6, 50)
+    height = generator.uniform(4.0, 6.0, 50)
+    corner = 1e6 * np.exp(0.1 + 0.4 * np.log(f1 / 1e6) + 0.65 * np.log(peak / 1e6) - 0.02 * height)
+    terms, error = derive_mapping.fit(np.column_stack([f1, peak, height, corner]))
+    assert terms == pytest.approx([0.1, 0.4, 0.65, -0.02], abs=1e-9)
+    assert np.max(np.abs(error)) < 1e-12

@@ -45,7 +45,7 @@ printed the figure.
 | mode 2 peak above the DC gain | at least 2 dB | 4.77 dB | 5.21 dB | 4.36 dB | testmode |
 | mode 2 peak against biquad2 in place | at most 5% | 1.39% | 1.39% | 0.46% | testmode |
 | mode 1 and mode 2 level shifts | at most 1 mV | under 2 nV | under 2 nV | under 2 nV | modes |
-| model's corner against the transistors' | at most 5% | 0.47% | 0.36% | 0.35% | model |
+| model's corner against the transistors' | at most 5% | 0.48% | 0.38% | 0.37% | model |
 | test-mode mapping's corner against the transistors' | at most 5% | 0.17% | 0.63% | 0.43% | model |
 | untrimmed offset sigma, 30 samples (stretch) | at most 8 mV | 5.1 mV | | | offset |
 | two-tone IIP3 (stretch) | at least 0 dBV | 3.8 dBV | | | iip3 |
@@ -99,7 +99,7 @@ maps them to the corner with the frozen coefficients of `model/mapping.toml`.
 | Figure (model run, biquad2 extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | corner, transistors | 24.02 MHz | 21.60 MHz | 25.55 MHz |
-| corner, model | 23.91 MHz | 21.52 MHz | 25.46 MHz |
+| corner, model | 23.90 MHz | 21.52 MHz | 25.45 MHz |
 | corner, mapped from the test readings | 23.98 MHz | 21.46 MHz | 25.44 MHz |
 | noise, model against .noise | +3.5% | +0.5% | +3.2% |
 
