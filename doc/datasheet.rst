@@ -209,7 +209,7 @@ capacitance, and every other block is simulated from its schematic with estimate
      - Command
      - biquad2
    * - sign-off run
-     - ``signoff run signoff/hueline.toml`` by ``.ci/run`` in a clean clone of commit 3bac1bc
+     - ``signoff run signoff/hueline.toml`` by ``.ci/run`` in a clean clone of commit fde9cf8
      - extracted
    * - block sign-off run
      - ``signoff run signoff/biquad2.toml`` in the same clone
@@ -535,7 +535,7 @@ extracted, no mismatch).
 
 Power-down current stays under 0.04 uA, the test-mode level shifts under 2 nV, and test mode 2 reads
 biquad2's peak within 2.1% at every crossing. Two cases miss the specification and are listed in
-``signoff/pending``:
+``signoff/pending``, with a third from the model:
 
 * With slow passives at 125 C the corner falls below 20 MHz. The passives alone put it near
   19.4 MHz there (an RC product of 1.28 times nominal), which no untrimmed design avoids, and at
@@ -543,6 +543,8 @@ biquad2's peak within 2.1% at every crossing. Two cases miss the specification a
 * With fast transistors, slow passives, 125 C and 1.62 V, HD3 reads -39.7 dBc. The output level
   follows gain2's load resistors while the gate-source voltage of ssf_n's M2 follows the transistors,
   so ssf_n's M1 keeps only 65 mV of drain margin at the output peak.
+* Over 1000 model dies (Model records, model only) 20 fall below 20 MHz, with transistors toward
+  ff_hot and slow passives, and 4 peak above 1 dB, with transistors toward ss_cold and fast passives.
 
 Temperature behaviour of the passives
 -------------------------------------
