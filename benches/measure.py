@@ -150,6 +150,18 @@ def rising(time, values, threshold, after=None):
     return crossings if after is None else crossings[crossings > after]
 
 
+def falling(freq, level_db, threshold_db):
+    """The first frequency where a curve in dB falls through threshold_db, interpolated in log f."""
+    below = np.nonzero(np.asarray(level_db) < threshold_db)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError(f"the response does not fall through {threshold_db:g} dB within "
+                           f"{freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    high = below[0]
+    low = high - 1
+    share = (level_db[low] - threshold_db) / (level_db[low] - level_db[high])
+    return float(math.exp(math.log(freq[low]) + share * math.log(freq[high] / freq[low])))
+
+
 def settle(time, en, ready, plus, minus, threshold, tail):
     edges = rising(time, en, threshold)
     if not len(edges):

@@ -58,8 +58,8 @@ def passives(folder, header, lines):
     elements = {name: netlist.passives(found) for name, found in lines.items()}
     devices = sorted({e.device for found in elements.values() for e in found if e.device is not None},
                      key=lambda d: (d.model, d.params))
-    names = [f"value{index}" for index in range(len(devices))]
-    printed = spice.run("passives", folder, names, header=header, lines=netlist.measure_deck(devices))
+    lines, names = netlist.measure_deck(devices)
+    printed = spice.run("passives", folder, names, header=header, lines=lines)
     values = {device: printed[name] for device, name in zip(devices, names)}
     for device, value in values.items():
         if not value > 0:
@@ -92,9 +92,8 @@ def bandwidth(system):
 def active(folder, name, off=False):
     """The gain stage and the follower of one section, from its active bench."""
     folder = Path(folder)
-    freq, gain = spice.curve(folder / f"{name}_ac.txt", "kre", "kim")
-    _, follower_gain = spice.curve(folder / f"{name}_ac.txt", "are", "aim")
-    _, admittance = spice.curve(folder / f"{name}_ac.txt", "yre", "yim")
+    freq, (gain, follower_gain, admittance) = spice.curves(folder / f"{name}_ac.txt", ("kre", "kim"),
+                                                           ("are", "aim"), ("yre", "yim"))
     freq_z, impedance = spice.curve(folder / f"{name}_impedance.txt", "zre", "zim")
 
     # the gate's noise over k is the stage's; what the output adds over a is the follower's
@@ -110,13 +109,14 @@ def active(folder, name, off=False):
 
     stage = Stage(rational(freq, gain, 4, 4, FIT_HZ), rational(freq, admittance, 3, 2, FIT_HZ),
                   stage_white, stage_corner)
-    if off:
-        freq_off, admittance_off = spice.curve(folder / f"{name}_off.txt", "yre", "yim")
-        stage.admittance_off = rational(freq_off, admittance_off, 3, 2, FIT_HZ)
     follower_fit = rational(freq, follower_gain, 2, 2, FIT_HZ)
     follower = Follower(follower_fit, rational(freq_z, impedance, 2, 2, FIT_HZ), follower_white, follower_corner,
                         bandwidth(follower_fit))
+
+    # switched off in mode 1
     if off:
+        freq_off, admittance_off = spice.curve(folder / f"{name}_off.txt", "yre", "yim")
+        stage.admittance_off = rational(freq_off, admittance_off, 3, 2, FIT_HZ)
         freq_off, output_off = spice.curve(folder / f"{name}_out_off.txt", "ore", "oim")
         follower.output_off = rational(freq_off, output_off, 3, 2, FIT_HZ)
     return stage, follower

@@ -1,5 +1,7 @@
 import math
+import sys
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import control
 import numpy as np
@@ -7,6 +9,9 @@ from scipy.integrate import trapezoid
 from scipy.optimize import brentq
 
 from fit import at
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from measure import MeasureError, falling  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 BUTTERWORTH_HZ = 25e6
@@ -87,9 +92,9 @@ class Network:
         """noise is the branch's short-circuit current density squared, A^2/Hz, if it is a resistor."""
         self.branches.append((one, other, np.broadcast_to(admittance, self.freq.shape), noise))
 
-    def follower(self, gate, out, gain, impedance, noise_voltage):
-        """out driven by gain * v(gate) behind impedance; noise_voltage is the Thevenin noise squared."""
-        self.sources.append((gate, out, gain, impedance, noise_voltage))
+    def follower(self, gate, out, gain, impedance):
+        """out driven by gain * v(gate) behind impedance."""
+        self.sources.append((gate, out, gain, impedance))
 
     def matrix(self, nodes):
         index = {node: position for position, node in enumerate(nodes)}
@@ -101,14 +106,10 @@ class Network:
                     partner = other if sign == 1 else one
                     if partner in index:
                         matrix[:, index[node], index[partner]] -= admittance
-        for gate, out, gain, impedance, _ in self.sources:
+        for gate, out, gain, impedance in self.sources:
             matrix[:, index[out], index[out]] += 1 / impedance
             matrix[:, index[out], index[gate]] -= gain / impedance
         return matrix, index
-
-
-def series(one, other):
-    return one * other / (one + other)
 
 
 def network(corner, freq, mode):
@@ -160,30 +161,20 @@ def network(corner, freq, mode):
     follower1, follower2 = corner.follower
     net.add("b1", "0", at(stage1.admittance, freq))
     net.add("b2", "0", at(stage2.admittance_off if mode == 1 else stage2.admittance, freq))
-    net.follower("b1", "o1", at(stage1.gain, freq) * at(follower1.gain, freq), at(follower1.impedance, freq),
-                 thevenin_noise(stage1, follower1, freq))
+    net.follower("b1", "o1", at(stage1.gain, freq) * at(follower1.gain, freq), at(follower1.impedance, freq))
     if mode == 1:
         resistor("o1", "o2", corner.ron["test"])
         capacitor("o1", "0", corner.test_c["o1"])
         capacitor("o2", "0", corner.test_c["o2"])
         net.add("o2", "0", at(follower2.output_off, freq))
     else:
-        net.follower("b2", "o2", at(stage2.gain, freq) * at(follower2.gain, freq),
-                     at(follower2.impedance, freq), thevenin_noise(stage2, follower2, freq))
+        net.follower("b2", "o2", at(stage2.gain, freq) * at(follower2.gain, freq), at(follower2.impedance, freq))
     return net
 
 
 def density(block, freq):
     """Input-referred noise power density, V^2/Hz, of a stage or follower."""
     return block.white ** 2 * (1 + block.corner_hz / np.asarray(freq, float))
-
-
-def thevenin_noise(stage, follower, freq):
-    """Differential noise power at a follower's open output: the stage's input noise through K and A,
-    and the follower's own through A."""
-    k = np.abs(at(stage.gain, freq)) ** 2
-    a = np.abs(at(follower.gain, freq)) ** 2
-    return (density(stage, freq) * k + density(follower, freq)) * a
 
 
 def solve(net):
@@ -209,14 +200,10 @@ def response(corner, freq, mode=0):
 
 def crossing(freq, magnitude_db, level_db):
     """The first frequency where a falling curve in dB crosses level_db, interpolated in log f."""
-    below = np.nonzero(magnitude_db < level_db)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ModelError(f"the response never falls through {level_db:.2f} dB in {freq[0]:.3g} to {freq[-1]:.3g} Hz")
-    high = below[0]
-    low = high - 1
-    span = magnitude_db[low] - magnitude_db[high]
-    share = (magnitude_db[low] - level_db) / span
-    return float(math.exp(math.log(freq[low]) + share * (math.log(freq[high]) - math.log(freq[low]))))
+    try:
+        return falling(freq, magnitude_db, level_db)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def corner_frequency(corner, mode=0, low=1e6, high=200e6):
@@ -229,14 +216,6 @@ def corner_frequency(corner, mode=0, low=1e6, high=200e6):
         return abs(response(corner, [freq], mode)[0]) / reference - 1 / math.sqrt(2)
 
     return brentq(error, start / 1.05, start * 1.05, xtol=1.0)
-
-
-def peak(corner, mode=0):
-    """Peak frequency and height above the 100 kHz gain, in Hz and dB."""
-    grid = np.logspace(6, math.log10(100e6), 2000)
-    level = 20 * np.log10(np.abs(response(corner, grid, mode)) / abs(response(corner, [1e5], mode)[0]))
-    top = int(np.argmax(level))
-    return float(grid[top]), float(level[top])
 
 
 def noise_contributions(corner, freq):
@@ -259,7 +238,7 @@ def noise_contributions(corner, freq):
             transfer -= inverse[:, out, index[other]]
         powers["resistors"] += 2 * np.abs(transfer) ** 2 * noise
     names = (("gain1", "ssf_p"), ("gain2", "ssf_n"))
-    for (stage_name, follower_name), stage, follower, (_, node, _, impedance, _) in zip(
+    for (stage_name, follower_name), stage, follower, (_, node, _, impedance) in zip(
             names, corner.gain, corner.follower, net.sources):
         through = np.abs(inverse[:, out, index[node]] / impedance * at(follower.gain, freq)) ** 2
         powers[stage_name] = through * density(stage, freq) * np.abs(at(stage.gain, freq)) ** 2

@@ -72,13 +72,12 @@ def passives(lines):
         elif head == "r":
             raise NetlistError(f"plain resistor, which the model does not read: {line}")
         elif head == "x":
-            positional = [word for word in words[1:] if "=" not in word]
-            model = positional[-1]
+            nets, model = nets_of(line)
             params = tuple(sorted(tuple(word.split("=", 1)) for word in words[1:] if "=" in word))
             if RESISTOR.match(model):
-                found.append(Passive(tuple(positional[:2]), "R", Device(model, params)))
+                found.append(Passive(tuple(nets[:2]), "R", Device(model, params)))
             elif model == CAPACITOR:
-                found.append(Passive(tuple(positional[:2]), "C", Device(model, params)))
+                found.append(Passive(tuple(nets[:2]), "C", Device(model, params)))
     return found
 
 
@@ -115,7 +114,8 @@ def split(lines, outer, inner):
 
 
 def measure_deck(devices):
-    """Deck lines that read every distinct device's value at the header's corner.
+    """Deck lines that read every distinct device's value at the header's corner, and the names that
+    they print the values under.
 
     A resistor sits at 1 V on both ends over its body at 0 V, as the filter's do, and a capacitor is read
     at 20 MHz."""
@@ -137,7 +137,7 @@ def measure_deck(devices):
     for start in range(0, len(names), 8):
         lines.append("print " + " ".join(names[start:start + 8]))
     lines += [".endc"]
-    return lines
+    return lines, names
 
 
 @dataclass

@@ -65,11 +65,17 @@ def run(name, folder, expect, **deck_options):
     return values
 
 
-def curve(path, *names):
-    """Frequency and the complex curve of a wrdata file with real and imaginary columns."""
+def curves(path, *pairs):
+    """Frequency and one complex curve for each pair of real and imaginary columns of a wrdata file."""
     table = read_table(path)
     freq = next(iter(table.values()))
+    return freq, [column(table, real, path) + 1j * column(table, imag, path) for real, imag in pairs]
+
+
+def curve(path, *names):
+    """Frequency and the complex curve of a wrdata file with real and imaginary columns, or one real column."""
     if len(names) == 1:
-        return freq, column(table, names[0], path)
-    real, imag = names
-    return freq, column(table, real, path) + 1j * column(table, imag, path)
+        table = read_table(path)
+        return next(iter(table.values())), column(table, names[0], path)
+    freq, (found,) = curves(path, names)
+    return freq, found

@@ -1,8 +1,12 @@
 import math
+import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from measure import MeasureError, falling  # noqa: E402
 
 MAPPING = Path(__file__).resolve().parent / "mapping.toml"
 
@@ -29,13 +33,10 @@ def mode1_corner(levels_db, freq=MODE1_HZ):
     levels_db = np.asarray(levels_db, float)
     if len(levels_db) != len(freq):
         raise ReadingError(f"mode 1 needs {len(freq)} readings, not {len(levels_db)}")
-    below = np.nonzero(levels_db < -3.0103)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ReadingError("mode 1 does not cross -3 dB between its test frequencies")
-    high = below[0]
-    low = high - 1
-    share = (levels_db[low] + 3.0103) / (levels_db[low] - levels_db[high])
-    return math.exp(math.log(freq[low]) + share * math.log(freq[high] / freq[low]))
+    try:
+        return falling(freq, levels_db, -3.0103)
+    except MeasureError:
+        raise ReadingError("mode 1 does not cross -3 dB between its test frequencies") from None
 
 
 def mode2_peak(levels_db, freq=MODE2_HZ):

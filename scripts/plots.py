@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from datasheet_table import TableError, simulated  # noqa: E402
-from measure import MeasureError, column, read_table  # noqa: E402
+from measure import MeasureError, column, falling, read_table  # noqa: E402
 
 CORNERS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 ORDER = 5
@@ -43,13 +43,10 @@ def normalised(freq, real, imag):
 
 def crossing(freq, gain_db, level=-3.0):
     """First frequency where gain_db falls through level, interpolated on a log axis."""
-    below = np.nonzero(gain_db < level)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise PlotError(f"the response does not fall through {level:g} dB within the sweep")
-    index = below[0]
-    low, high = gain_db[index - 1], gain_db[index]
-    share = (low - level) / (low - high)
-    return float(np.exp(np.log(freq[index - 1]) + share * np.log(freq[index] / freq[index - 1])))
+    try:
+        return falling(freq, gain_db, level)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def load(path, names):

@@ -345,3 +345,15 @@ def test_pair_too_few_points_fail(tmp_path, capsys):
 def test_pair_missing_column(tmp_path, capsys):
     fails(capsys, ["pair", str(pair_record(tmp_path)), "--real", "hre", "--imag", "hx", "--order", "5",
                    "--scale", "25e6"], "no column hx")
+
+
+def test_falling_of_a_known_pole():
+    freq = np.logspace(6, 8, 201)
+    level = -10 * np.log10(1 + (freq / 14.5e6) ** 2)
+    assert measure.falling(freq, level, -3.0103) == pytest.approx(14.5e6, rel=1e-3)
+
+
+def test_falling_refuses_a_curve_that_rises():
+    freq = np.logspace(6, 8, 21)
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.falling(freq, np.linspace(0, 6, 21), -3.0103)
