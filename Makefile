@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml %.inc.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: all run test deps sequencer unit logic headroom noise-table plots datasheet-table crossings layout picture mapping model-records clean
