@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all run test deps sequencer unit logic headroom noise-table plots datasheet-table crossings layout picture mapping model-records clean
+.PHONY: all run test deps sequencer unit logic headroom noise-table plots datasheet-table crossings layout picture mapping model-records pvt clean
 
 all: sequencer
 
@@ -94,6 +94,16 @@ mapping: deps sequencer layout
 model-records: deps sequencer layout
 	$(MODEL_RUN)
 	$(PYTHON) model/records.py $(MODEL_PARAMETERS) --run "$(MODEL_RUN)" -o doc/model_records.rst
+
+# the short benches over every process, supply, temperature and passives corner of the specification,
+# outside sign-off; rewrites doc/pvt.rst and the grid's block of signoff/pending
+PVT_POINTS = $(shell $(PYTHON) pvt/grid.py --names)
+PVT_SIM = signoff sim -j $(JOBS) pvt/grid.toml ac hd3 noise stability rc --samples 0 --out build/pvt --corner
+pvt: JOBS = 8
+pvt: deps sequencer layout
+	$(PVT_SIM) $(PVT_POINTS)
+	$(PYTHON) scripts/pvt_table.py build/pvt --run '$(PVT_SIM) $$(python3 pvt/grid.py --names)' \
+	  --pending signoff/pending -o doc/pvt.rst
 
 # everything from source, then sign-off of every configuration
 test: sequencer layout unit

@@ -1,0 +1,458 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ROWS = ["corner_3db", "peaking", "atten_100m", "hd3", "noise", "stability_bq1", "stability_bq2"]
+CORNER_ROW = "corner_3db"
+RC_FIGURE = "rc.rc_ns"
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+ACTIVE_TARGET_PCT = 2.0
+BEGIN_MARKER = "# begin of the rows that make pvt writes from the grid's measured rc products"
+END_MARKER = "# end of the rows that make pvt writes"
+
+TITLE_LINE = re.compile(r"^Circuit: \* run at (?P<process>\w+), (?P<vdd>[\d.]+) v, (?P<temp>-?[\d.]+) c"
+                        r"(?:, res (?P<res>\w+), cap (?P<cap>\w+))?\s*$", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^\s*(?:[A-Za-z_]\w*\.)*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+FAILURE_LINE = re.compile(
+    r"^\s*error\b|traceback \(most recent call last\)|warning from checkvalid|simulation\(s\) aborted"
+    r"|\bfailed\b|\bfatal\b", re.IGNORECASE)
+
+
+class GridError(Exception):
+    pass
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise GridError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise GridError(f"{path}: {error}") from None
+
+
+def exempt_key(point):
+    return f"pvt_exempt_{point}"
+
+
+def load_rows(limits_path):
+    specs = {spec.get("name"): spec for spec in read_toml(limits_path).get("spec", [])}
+    rows = []
+    for name in ROWS:
+        spec = specs.get(name)
+        if spec is None:
+            raise GridError(f"{limits_path} has no row {name}")
+        if "min" not in spec and "max" not in spec:
+            raise GridError(f"row {name} of {limits_path} has neither min nor max")
+        if "." not in str(spec.get("figure", "")):
+            raise GridError(f"row {name} of {limits_path} has no figure BENCH.NAME")
+        rows.append(dict(name=name, figure=spec["figure"], min=spec.get("min"), max=spec.get("max"),
+                         unit=spec.get("unit", ""), about=spec.get("about", name)))
+    return rows
+
+
+def load_points(grid_path):
+    points = []
+    for corner in read_toml(grid_path).get("corner", []):
+        name = corner.get("name")
+        res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+        if res != cap:
+            raise GridError(f"point {name} moves res ({res}) and cap ({cap}) apart")
+        try:
+            point = dict(name=name, process=corner["process"], vdda=float(corner["vdd"]),
+                         vddd=float(corner["params"]["vddd"]), temp=float(corner["temp"]), passives=res)
+        except (KeyError, TypeError, ValueError):
+            raise GridError(f"point {name} of {grid_path} lacks process, vdd, temp or params.vddd") from None
+        points.append(point)
+    if not points:
+        raise GridError(f"{grid_path} defines no point")
+    return points
+
+
+def bench_figures(folder):
+    """Figures printed by a bench's deck and post script in one run, the failures seen and the corner titles."""
+    logs = [folder / "run.log", folder / "post.log"]
+    if not logs[0].is_file():
+        return None, [], []
+    figures, failures, titles = {}, [], []
+    for log in logs:
+        if not log.is_file():
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            if FAILURE_LINE.search(line):
+                failures.append(f"{log.name}: {line.strip()}")
+            title = TITLE_LINE.match(line.strip())
+            if title:
+                titles.append(title)
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures.setdefault(match["name"], []).append(match["value"])
+    return figures, failures, titles
+
+
+def title_matches(point, title):
+    passives = title["res"] or "typ"
+    return (title["process"].lower() == point["process"] and math.isclose(float(title["vdd"]), point["vdda"])
+            and math.isclose(float(title["temp"]), point["temp"]) and (title["cap"] or "typ") == passives
+            and passives == point["passives"])
+
+
+def read_run(run_folder, points, figures):
+    """{point: {figure: value}}, or GridError naming every point and figure that is missing or failed."""
+    spec = Path(run_folder) / "spec"
+    benches = sorted({figure.split(".")[0] for figure in figures})
+    values = {point["name"]: {} for point in points}
+    problems = []
+    for point in points:
+        for bench in benches:
+            folder = spec / bench / point["name"]
+            printed, failures, titles = bench_figures(folder)
+            if printed is None:
+                problems.append(f"{point['name']}: no output of bench {bench} in {folder}")
+                continue
+            if failures:
+                problems.append(f"{point['name']}: bench {bench} failed ({failures[0]})")
+                continue
+            if not titles or not all(title_matches(point, title) for title in titles):
+                problems.append(f"{point['name']}: bench {bench} ran at another corner or names none in run.log")
+                continue
+            for figure in figures:
+                if not figure.startswith(bench + "."):
+                    continue
+                name = figure.split(".", 1)[1]
+                texts = printed.get(name)
+                if not texts:
+                    problems.append(f"{point['name']}: bench {bench} printed no {name}")
+                    continue
+                try:
+                    numbers = {float(text) for text in texts}
+                except ValueError:
+                    problems.append(f"{point['name']}: {figure} = {texts[-1]} is not a number")
+                    continue
+                if len(numbers) > 1 or not all(math.isfinite(number) for number in numbers):
+                    problems.append(f"{point['name']}: {figure} reads {', '.join(texts)}")
+                    continue
+                values[point["name"]][figure] = numbers.pop()
+    if problems:
+        raise GridError("the grid is incomplete:\n  " + "\n  ".join(problems))
+    return values
+
+
+def margin(row, value):
+    """Distance inside the row's window; negative outside."""
+    edges = []
+    if row["min"] is not None:
+        edges.append(value - row["min"])
+    if row["max"] is not None:
+        edges.append(row["max"] - value)
+    return min(edges)
+
+
+def worst(row, values, names):
+    """The point of names with the least margin; the first in grid order on a tie."""
+    if not names:
+        raise GridError(f"no point to judge row {row['name']}")
+    return min(names, key=lambda name: margin(row, values[name][row["figure"]]))
+
+
+def rc_products(values, reference):
+    reference_rc = values[reference][RC_FIGURE]
+    if reference_rc <= 0:
+        raise GridError(f"the reference point's {RC_FIGURE} is {reference_rc}")
+    return {name: figures[RC_FIGURE] / reference_rc for name, figures in values.items()}
+
+
+def predicted_corner(corner_row, values, products, reference, name):
+    return values[reference][corner_row["figure"]] / products[name]
+
+
+def exempt_points(corner_row, values, products, reference):
+    """Points whose rc product alone, on the reference point's corner, leaves the corner row's window."""
+    exempt = []
+    for name in values:
+        predicted = predicted_corner(corner_row, values, products, reference, name)
+        low = corner_row["min"] is not None and predicted < corner_row["min"]
+        high = corner_row["max"] is not None and predicted > corner_row["max"]
+        if low or high:
+            exempt.append(name)
+    return exempt
+
+
+def misses(rows, values, exempt):
+    """(row, point, value) outside a row's window; the corner row leaves its exempt points out."""
+    found = []
+    for row in rows:
+        for name, figures in values.items():
+            if row["name"] == CORNER_ROW and name in exempt:
+                continue
+            if margin(row, figures[row["figure"]]) < 0:
+                found.append((row["name"], name, figures[row["figure"]]))
+    return found
+
+
+def active_shares(points, values, corner_figure, products=None):
+    """{(vdda, temp, passives): {process: percent against tt}}, on the corner times the RC product if given."""
+    groups = {}
+    for point in points:
+        key = (point["vdda"], point["temp"], point["passives"])
+        corner = values[point["name"]][corner_figure] * (products[point["name"]] if products else 1)
+        groups.setdefault(key, {})[point["process"]] = corner
+    shares = {}
+    for key, corners in groups.items():
+        if len(corners) == 1:
+            continue
+        if "tt" not in corners:
+            raise GridError(f"group {key} has no tt point")
+        shares[key] = {process: 100 * (corner / corners["tt"] - 1)
+                       for process, corner in corners.items() if process != "tt"}
+    return shares
+
+
+def worst_group(shares):
+    if not shares:
+        raise GridError("no group of processes to compare")
+    return max(shares, key=lambda key: max(abs(share) for share in shares[key].values()))
+
+
+def analyse(rows, points, values, reference):
+    if reference not in values:
+        raise GridError(f"the grid has no reference point {reference}")
+    corner_row = next(row for row in rows if row["name"] == CORNER_ROW)
+    products = rc_products(values, reference)
+    exempt = exempt_points(corner_row, values, products, reference)
+    names = [point["name"] for point in points]
+    worst_points = {row["name"]: worst(row, values, names) for row in rows}
+    held = [name for name in names if name not in exempt]
+    worst_held = worst(corner_row, values, held) if held else None
+    shares = active_shares(points, values, corner_row["figure"])
+    shares_rc = active_shares(points, values, corner_row["figure"], products)
+    return dict(products=products, exempt=exempt, worst=worst_points, worst_held=worst_held,
+                misses=misses(rows, values, exempt), shares=shares, worst_group=worst_group(shares),
+                shares_rc=shares_rc, worst_group_rc=worst_group(shares_rc),
+                predicted={name: predicted_corner(corner_row, values, products, reference, name) for name in names})
+
+
+def exempt_reason(point, product, predicted, measured):
+    return (f"corner_3db at {describe(point)}, where the RC product of {product:.3f} alone puts the corner at "
+            f"{predicted:.2f} MHz and {measured:.2f} MHz is measured (make pvt, doc/pvt.rst)")
+
+
+def pending_block(points, values, result, corner_figure):
+    lines = [BEGIN_MARKER]
+    by_name = {point["name"]: point for point in points}
+    for name in result["exempt"]:
+        key = exempt_key(name)
+        reason = exempt_reason(by_name[name], result["products"][name], result["predicted"][name],
+                               values[name][corner_figure])
+        lines.append(f"{key:<29} {reason}")
+    lines.append(END_MARKER)
+    return lines
+
+
+def rewrite_pending(text, block):
+    lines = text.splitlines()
+    begins = [number for number, line in enumerate(lines) if line.strip() == BEGIN_MARKER]
+    ends = [number for number, line in enumerate(lines) if line.strip() == END_MARKER]
+    if not begins and not ends:
+        return "\n".join(lines + block) + "\n"
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise GridError("the pending file holds a broken block of the grid's rows; mend its marker lines")
+    return "\n".join(lines[:begins[0]] + block + lines[ends[0] + 1:]) + "\n"
+
+
+def volts(value):
+    return f"{value:.2f}"
+
+
+def degrees(value):
+    return f"{value:g}"
+
+
+def describe(point):
+    return (f"{point['process']}, {volts(point['vdda'])} V, {degrees(point['temp'])} C, "
+            f"{point['passives']} passives")
+
+
+def limit_text(row):
+    if row["min"] is not None and row["max"] is not None:
+        return f"{row['min']:g} to {row['max']:g} {row['unit']}"
+    if row["min"] is not None:
+        return f"at least {row['min']:g} {row['unit']}"
+    return f"at most {row['max']:g} {row['unit']}"
+
+
+def list_table(header, body, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell != "" else "     -" for cell in cells[1:]]
+    return lines + [""]
+
+
+def render(rows, points, values, result, reference, run, circuit):
+    corner_row = next(row for row in rows if row["name"] == CORNER_ROW)
+    by_name = {point["name"]: point for point in points}
+    exempt = set(result["exempt"])
+    reference_corner = values[reference][corner_row["figure"]]
+
+    text = [f".. generated by scripts/pvt_table.py (make pvt) from the run of {run} on the circuit of commit "
+            f"{circuit}; do not edit", "",
+            "PVT grid", "========", "",
+            "The grid covers every combination of process (tt, ss, ff, sf and fs), VDDA (1.62 V and 1.98 V), "
+            "temperature (-40 C, 27 C and 125 C) and passives (typical, high and low res_high_po and "
+            "cap_mim_m3_1 together). VDDD sits at the other end of its range from VDDA. The reference point is "
+            "tt at 1.8 V on both supplies, 27 C and typical passives. Every figure comes from one run of the "
+            "benches ac, hd3, noise, stability and rc without mismatch, with biquad2 extracted from its layout "
+            "and every other block on its schematic, on the circuit of commit "
+            f"{circuit}.", "",
+            "The RC product of a point is the rc bench's product of one biquad2 R1 strip "
+            "(res_high_po, 0.35 x 11.1 um) and one biquad1 C1 unit (cap_mim_m3_1, 40 x 44.22 um) at that point, "
+            "over the same product at the reference point.", ""]
+
+    text += ["Worst points", "------------", ""]
+    body = []
+    for row in rows:
+        name = result["worst"][row["name"]]
+        body.append([f"{row['about']} (``{row['name']}``)", limit_text(row), name,
+                     f"{values[name][row['figure']]:.4g} {row['unit']}", f"{margin(row, values[name][row['figure']]):.3g}"])
+    if result["worst_held"] is not None:
+        name = result["worst_held"]
+        body.append([f"{corner_row['about']} (``{corner_row['name']}``), points not exempt", limit_text(corner_row),
+                     name, f"{values[name][corner_row['figure']]:.4g} {corner_row['unit']}",
+                     f"{margin(corner_row, values[name][corner_row['figure']]):.3g}"])
+    text += list_table(["Row", "Limit", "Worst point", "Figure", "Margin"], body, [40, 14, 20, 13, 10])
+
+    text += ["Misses", "------", ""]
+    if result["misses"]:
+        text += ["Every point outside a row's window, except the corner row at its exempt points. "
+                 "A miss at an exempt point is still a miss.", ""]
+        units = {row["name"]: row["unit"] for row in rows}
+        body = [[f"``{row}``", name, describe(by_name[name]), f"{value:.4g} {units[row]}",
+                 "yes" if name in exempt else "no"] for row, name, value in result["misses"]]
+        text += list_table(["Row", "Point", "Conditions", "Figure", "Exempt from the corner"], body,
+                           [14, 22, 36, 14, 14])
+    else:
+        text += ["No row is missed at any point, apart from the corner row at its exempt points.", ""]
+
+    text += ["Exempt points", "-------------", "",
+             f"A point is exempt from the corner row where its RC product alone, applied to the reference point's "
+             f"corner of {reference_corner:.2f} MHz, puts the corner outside {limit_text(corner_row)}. The predicted "
+             "corner is the reference point's corner over the point's RC product. Every other row still holds "
+             "at an exempt point. Each exempt point stands in signoff/pending under its key.", ""]
+    if result["exempt"]:
+        body = [[name, f"``{exempt_key(name)}``", f"{result['products'][name]:.3f}", f"{result['predicted'][name]:.2f}",
+                 f"{values[name][corner_row['figure']]:.2f}"] for name in result["exempt"]]
+        text += list_table(["Point", "Pending key", "RC product", "Predicted (MHz)", "Measured (MHz)"], body,
+                           [22, 30, 14, 16, 16])
+    else:
+        text += ["No point is exempt.", ""]
+
+    text += ["Active share of the corner", "--------------------------", "",
+             "Within each group of one VDDA, temperature and passives corner, the corner at each process is given "
+             f"against the tt point of the group, in percent. The target is within +-{ACTIVE_TARGET_PCT:g}%. "
+             "The res_high_po strip's width follows the poly CD of the transistors' corner, so the RC product "
+             "also moves with the process. The second set of columns divides that out, comparing the corner "
+             "times the point's RC product.", ""]
+    others = [process for process in PROCESSES if process != "tt"]
+    body = []
+    for key in result["shares"]:
+        vdda, temp, passives = key
+        cells = [volts(vdda), degrees(temp), passives]
+        for shares in (result["shares"], result["shares_rc"]):
+            cells += [f"{shares[key][process]:+.2f}" if process in shares[key] else "" for process in others]
+        body.append(cells)
+    header = ["VDDA (V)", "Temp. (C)", "Passives"] + [f"{process} (%)" for process in others]
+    header += [f"{process} at equal RC (%)" for process in others]
+    text += list_table(header, body)
+    for shares, group_key, view in ((result["shares"], result["worst_group"], "corner"),
+                                    (result["shares_rc"], result["worst_group_rc"], "corner at equal RC product")):
+        vdda, temp, passives = group_key
+        group = shares[group_key]
+        process = max(group, key=lambda item: abs(group[item]))
+        outside = [key for key in shares if max(abs(share) for share in shares[key].values()) > ACTIVE_TARGET_PCT]
+        text += [f"By the {view}, the worst group is {volts(vdda)} V, {degrees(temp)} C and {passives} passives, "
+                 f"where {process} transistors move it by {group[process]:+.2f}%, and {len(outside)} of "
+                 f"{len(shares)} groups leave +-{ACTIVE_TARGET_PCT:g}%.", ""]
+
+    text += ["Every point", "-----------", ""]
+    header = ["Point", "Process", "VDDA (V)", "VDDD (V)", "Temp. (C)", "Passives", "RC product"]
+    header += [f"``{row['name']}`` ({row['unit']})" for row in rows]
+    body = []
+    for point in points:
+        figures = values[point["name"]]
+        name = point["name"] + (" (exempt)" if point["name"] in exempt else "")
+        cells = [name, point["process"], volts(point["vdda"]), volts(point["vddd"]), degrees(point["temp"]),
+                 point["passives"], f"{result['products'][point['name']]:.3f}"]
+        cells += [f"{figures[row['figure']]:.4g}" for row in rows]
+        body.append(cells)
+    text += list_table(header, body)
+    return "\n".join(text).rstrip("\n") + "\n"
+
+
+def circuit_commit(root=ROOT):
+    paths = ["cells", "layout", "rtl"]
+    try:
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=root, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=root, check=True,
+                               capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise GridError(f"cannot read the circuit's commit from git: {error}") from None
+    if not commit:
+        raise GridError("git names no commit of cells, layout and rtl")
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", help="the --out folder of the grid's signoff sim")
+    parser.add_argument("--grid", default=str(ROOT / "pvt/grid.toml"))
+    parser.add_argument("--limits", default=str(ROOT / "signoff/hueline.limits.toml"))
+    parser.add_argument("--reference", default="reference")
+    parser.add_argument("--run", dest="command", required=True, help="the command that made the run")
+    parser.add_argument("--circuit", help="commit of the circuit; read from git by default")
+    parser.add_argument("--pending", help="pending file whose grid block is rewritten")
+    parser.add_argument("-o", "--output", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        rows = load_rows(arguments.limits)
+        points = load_points(arguments.grid)
+        figures = [row["figure"] for row in rows] + [RC_FIGURE]
+        values = read_run(arguments.run, points, figures)
+        result = analyse(rows, points, values, arguments.reference)
+        circuit = arguments.circuit or circuit_commit()
+        document = render(rows, points, values, result, arguments.reference, arguments.command, circuit)
+        pending = None
+        if arguments.pending:
+            corner_figure = next(row["figure"] for row in rows if row["name"] == CORNER_ROW)
+            block = pending_block(points, values, result, corner_figure)
+            try:
+                pending = rewrite_pending(Path(arguments.pending).read_text(), block)
+            except OSError as error:
+                raise GridError(f"cannot read {arguments.pending}: {error.strerror}") from None
+    except GridError as error:
+        print(f"pvt_table: {error}", file=sys.stderr)
+        return 1
+
+    Path(arguments.output).write_text(document)
+    if pending is not None:
+        Path(arguments.pending).write_text(pending)
+    for row, name, value in result["misses"]:
+        print(f"miss: {row} at {name}: {value:.4g}")
+    print(f"{len(result['exempt'])} exempt points, {len(result['misses'])} misses; wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
