@@ -18,6 +18,7 @@ END_MARKER = "# end of the rows that make pvt writes"
 
 TITLE_LINE = re.compile(r"^Circuit: \* run at (?P<process>\w+), (?P<vdd>[\d.]+) v, (?P<temp>-?[\d.]+) c"
                         r"(?:, res (?P<res>\w+), cap (?P<cap>\w+))?\s*$", re.IGNORECASE)
+CELL_LINE = re.compile(r"^\* (?P<cell>\w+)(?:, extracted by (?P<tool>\w+))?\s*$")
 FIGURE_LINE = re.compile(r"^\s*(?:[A-Za-z_]\w*\.)*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 FAILURE_LINE = re.compile(
     r"^\s*error\b|traceback \(most recent call last\)|warning from checkvalid|simulation\(s\) aborted"
@@ -104,11 +105,22 @@ def title_matches(point, title):
             and passives == point["passives"])
 
 
+def netlist(folder):
+    """((cell, extracting tool or None), ...) from the header lines of a run's cells.spice."""
+    try:
+        lines = (folder / "cells.spice").read_text(errors="replace").splitlines()
+    except OSError:
+        return None
+    return tuple((match["cell"], match["tool"]) for match in map(CELL_LINE.match, lines[1:]) if match)
+
+
 def read_run(run_folder, points, figures):
-    """{point: {figure: value}}, or GridError naming every point and figure that is missing or failed."""
+    """{point: {figure: value}} and the cells' netlist, or GridError naming every point and figure that is
+    missing or failed."""
     spec = Path(run_folder) / "spec"
     benches = sorted({figure.split(".")[0] for figure in figures})
     values = {point["name"]: {} for point in points}
+    netlists = set()
     problems = []
     for point in points:
         for bench in benches:
@@ -123,6 +135,11 @@ def read_run(run_folder, points, figures):
             if not titles or not all(title_matches(point, title) for title in titles):
                 problems.append(f"{point['name']}: bench {bench} ran at another corner or names none in run.log")
                 continue
+            cells = netlist(folder)
+            if not cells:
+                problems.append(f"{point['name']}: bench {bench} left no cells.spice that names its cells")
+                continue
+            netlists.add(cells)
             for figure in figures:
                 if not figure.startswith(bench + "."):
                     continue
@@ -142,7 +159,22 @@ def read_run(run_folder, points, figures):
                 values[point["name"]][figure] = numbers.pop()
     if problems:
         raise GridError("the grid is incomplete:\n  " + "\n  ".join(problems))
-    return values
+    if len(netlists) != 1:
+        raise GridError("the runs simulated different netlists: " + "; ".join(map(describe_netlist, netlists)))
+    return values, netlists.pop()
+
+
+def describe_netlist(cells):
+    extracted = [f"{cell} extracted by {tool}" for cell, tool in cells if tool]
+    schematic = [cell for cell, tool in cells if not tool]
+    parts = [join(extracted)] if extracted else []
+    if schematic:
+        parts.append(f"{join(schematic)} on {'its schematic' if len(schematic) == 1 else 'their schematics'}")
+    return ", and ".join(parts)
+
+
+def join(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def margin(row, value):
@@ -299,7 +331,7 @@ def list_table(header, body, widths=None):
     return lines + [""]
 
 
-def render(rows, points, values, result, reference, run, circuit):
+def render(rows, points, values, cells, result, reference, run, circuit):
     corner_row = next(row for row in rows if row["name"] == CORNER_ROW)
     by_name = {point["name"]: point for point in points}
     exempt = set(result["exempt"])
@@ -312,9 +344,8 @@ def render(rows, points, values, result, reference, run, circuit):
             "temperature (-40 C, 27 C and 125 C) and passives (typical, high and low res_high_po and "
             "cap_mim_m3_1 together). VDDD sits at the other end of its range from VDDA. The reference point is "
             "tt at 1.8 V on both supplies, 27 C and typical passives. Every figure comes from one run of the "
-            "benches ac, hd3, noise, stability and rc without mismatch, with biquad2 extracted from its layout "
-            "and every other block on its schematic, on the circuit of commit "
-            f"{circuit}.", "",
+            f"benches ac, hd3, noise, stability and rc without mismatch, with {describe_netlist(cells)}, on the "
+            f"circuit of commit {circuit}.", "",
             "The RC product of a point is the rc bench's product of one biquad2 R1 strip "
             "(res_high_po, 0.35 x 11.1 um) and one biquad1 C1 unit (cap_mim_m3_1, 40 x 44.22 um) at that point, "
             "over the same product at the reference point.", ""]
@@ -324,18 +355,19 @@ def render(rows, points, values, result, reference, run, circuit):
     for row in rows:
         name = result["worst"][row["name"]]
         body.append([f"{row['about']} (``{row['name']}``)", limit_text(row), name,
-                     f"{values[name][row['figure']]:.4g} {row['unit']}", f"{margin(row, values[name][row['figure']]):.3g}"])
+                     f"{values[name][row['figure']]:.4g} {row['unit']}",
+                     f"{margin(row, values[name][row['figure']]):.3g} {row['unit']}"])
     if result["worst_held"] is not None:
         name = result["worst_held"]
         body.append([f"{corner_row['about']} (``{corner_row['name']}``), points not exempt", limit_text(corner_row),
                      name, f"{values[name][corner_row['figure']]:.4g} {corner_row['unit']}",
-                     f"{margin(corner_row, values[name][corner_row['figure']]):.3g}"])
+                     f"{margin(corner_row, values[name][corner_row['figure']]):.3g} {corner_row['unit']}"])
     text += list_table(["Row", "Limit", "Worst point", "Figure", "Margin"], body, [40, 14, 20, 13, 10])
 
     text += ["Misses", "------", ""]
     if result["misses"]:
-        text += ["Every point outside a row's window, except the corner row at its exempt points. "
-                 "A miss at an exempt point is still a miss.", ""]
+        text += ["The table lists every figure outside its row's window. The corner row leaves out its exempt "
+                 "points, whose other rows still count.", ""]
         units = {row["name"]: row["unit"] for row in rows}
         body = [[f"``{row}``", name, describe(by_name[name]), f"{value:.4g} {units[row]}",
                  "yes" if name in exempt else "no"] for row, name, value in result["misses"]]
@@ -360,9 +392,9 @@ def render(rows, points, values, result, reference, run, circuit):
     text += ["Active share of the corner", "--------------------------", "",
              "Within each group of one VDDA, temperature and passives corner, the corner at each process is given "
              f"against the tt point of the group, in percent. The target is within +-{ACTIVE_TARGET_PCT:g}%. "
-             "The res_high_po strip's width follows the poly CD of the transistors' corner, so the RC product "
-             "also moves with the process. The second set of columns divides that out, comparing the corner "
-             "times the point's RC product.", ""]
+             "Note that the kit ties the poly CD of res_high_po to the transistors' corner (the strip is wider at "
+             "ss and narrower at ff), so the RC product also moves with the process. The second set of columns "
+             "divides that out by comparing the corner times the point's RC product.", ""]
     others = [process for process in PROCESSES if process != "tt"]
     body = []
     for key in result["shares"]:
@@ -429,10 +461,10 @@ def main(argv=None):
         rows = load_rows(arguments.limits)
         points = load_points(arguments.grid)
         figures = [row["figure"] for row in rows] + [RC_FIGURE]
-        values = read_run(arguments.run, points, figures)
+        values, cells = read_run(arguments.run, points, figures)
         result = analyse(rows, points, values, arguments.reference)
         circuit = arguments.circuit or circuit_commit()
-        document = render(rows, points, values, result, arguments.reference, arguments.command, circuit)
+        document = render(rows, points, values, cells, result, arguments.reference, arguments.command, circuit)
         pending = None
         if arguments.pending:
             corner_figure = next(row["figure"] for row in rows if row["name"] == CORNER_ROW)
