@@ -100,8 +100,9 @@ model-records: deps sequencer layout
 PVT_POINTS = $(shell $(PYTHON) pvt/grid.py --names)
 PVT_SIM = signoff sim -j $(JOBS) pvt/grid.toml ac hd3 noise stability rc --samples 0 --out build/pvt --corner
 pvt: JOBS = 8
+# signoff sim exits 1 when a row misses at a point, so make goes on and the table script judges every run
 pvt: deps sequencer layout
-	$(PVT_SIM) $(PVT_POINTS)
+	-$(PVT_SIM) $(PVT_POINTS)
 	$(PYTHON) scripts/pvt_table.py build/pvt --run '$(PVT_SIM) $$(python3 pvt/grid.py --names)' \
 	  --pending signoff/pending -o doc/pvt.rst
 

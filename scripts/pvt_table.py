@@ -12,9 +12,11 @@ ROWS = ["corner_3db", "peaking", "atten_100m", "hd3", "noise", "stability_bq1", 
 CORNER_ROW = "corner_3db"
 RC_FIGURE = "rc.rc_ns"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+DECIMALS = {"corner_3db": 2, "peaking": 3, "atten_100m": 1, "hd3": 2, "noise": 1, "stability_bq1": 1,
+            "stability_bq2": 1}
 ACTIVE_TARGET_PCT = 2.0
-BEGIN_MARKER = "# begin of the rows that make pvt writes from the grid's measured rc products"
-END_MARKER = "# end of the rows that make pvt writes"
+BEGIN_MARKER = "# rows from here to the end line are written by make pvt from the grid's measured RC products"
+END_MARKER = "# end of the rows written by make pvt"
 
 TITLE_LINE = re.compile(r"^Circuit: \* run at (?P<process>\w+), (?P<vdd>[\d.]+) v, (?P<temp>-?[\d.]+) c"
                         r"(?:, res (?P<res>\w+), cap (?P<cap>\w+))?\s*$", re.IGNORECASE)
@@ -135,11 +137,14 @@ def read_run(run_folder, points, figures):
             if not titles or not all(title_matches(point, title) for title in titles):
                 problems.append(f"{point['name']}: bench {bench} ran at another corner or names none in run.log")
                 continue
-            cells = netlist(folder)
-            if not cells:
-                problems.append(f"{point['name']}: bench {bench} left no cells.spice that names its cells")
-                continue
-            netlists.add(cells)
+            if bench == RC_FIGURE.split(".")[0]:
+                cells = ()
+            else:
+                cells = netlist(folder)
+                if not cells:
+                    problems.append(f"{point['name']}: bench {bench} left no cells.spice that names its cells")
+                    continue
+                netlists.add(cells)
             for figure in figures:
                 if not figure.startswith(bench + "."):
                     continue
@@ -320,6 +325,10 @@ def limit_text(row):
     return f"at most {row['max']:g} {row['unit']}"
 
 
+def figure(row, value):
+    return f"{value:.{DECIMALS.get(row['name'], 3)}f}"
+
+
 def list_table(header, body, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -355,21 +364,21 @@ def render(rows, points, values, cells, result, reference, run, circuit):
     for row in rows:
         name = result["worst"][row["name"]]
         body.append([f"{row['about']} (``{row['name']}``)", limit_text(row), name,
-                     f"{values[name][row['figure']]:.4g} {row['unit']}",
-                     f"{margin(row, values[name][row['figure']]):.3g} {row['unit']}"])
+                     f"{figure(row, values[name][row['figure']])} {row['unit']}",
+                     f"{figure(row, margin(row, values[name][row['figure']]))} {row['unit']}"])
     if result["worst_held"] is not None:
         name = result["worst_held"]
         body.append([f"{corner_row['about']} (``{corner_row['name']}``), points not exempt", limit_text(corner_row),
-                     name, f"{values[name][corner_row['figure']]:.4g} {corner_row['unit']}",
-                     f"{margin(corner_row, values[name][corner_row['figure']]):.3g} {corner_row['unit']}"])
+                     name, f"{figure(corner_row, values[name][corner_row['figure']])} {corner_row['unit']}",
+                     f"{figure(corner_row, margin(corner_row, values[name][corner_row['figure']]))} {corner_row['unit']}"])
     text += list_table(["Row", "Limit", "Worst point", "Figure", "Margin"], body, [40, 14, 20, 13, 10])
 
     text += ["Misses", "------", ""]
     if result["misses"]:
         text += ["The table lists every figure outside its row's window. The corner row leaves out its exempt "
                  "points, whose other rows still count.", ""]
-        units = {row["name"]: row["unit"] for row in rows}
-        body = [[f"``{row}``", name, describe(by_name[name]), f"{value:.4g} {units[row]}",
+        by_row = {row["name"]: row for row in rows}
+        body = [[f"``{row}``", name, describe(by_name[name]), f"{figure(by_row[row], value)} {by_row[row]['unit']}",
                  "yes" if name in exempt else "no"] for row, name, value in result["misses"]]
         text += list_table(["Row", "Point", "Conditions", "Figure", "Exempt from the corner"], body,
                            [14, 22, 36, 14, 14])
@@ -379,7 +388,7 @@ def render(rows, points, values, cells, result, reference, run, circuit):
     text += ["Exempt points", "-------------", "",
              f"A point is exempt from the corner row where its RC product alone, applied to the reference point's "
              f"corner of {reference_corner:.2f} MHz, puts the corner outside {limit_text(corner_row)}. The predicted "
-             "corner is the reference point's corner over the point's RC product. Every other row still holds "
+             "corner is the reference point's corner over the point's RC product. Every other row must still hold "
              "at an exempt point. Each exempt point stands in signoff/pending under its key.", ""]
     if result["exempt"]:
         body = [[name, f"``{exempt_key(name)}``", f"{result['products'][name]:.3f}", f"{result['predicted'][name]:.2f}",
@@ -406,15 +415,15 @@ def render(rows, points, values, cells, result, reference, run, circuit):
     header = ["VDDA (V)", "Temp. (C)", "Passives"] + [f"{process} (%)" for process in others]
     header += [f"{process} at equal RC (%)" for process in others]
     text += list_table(header, body)
-    for shares, group_key, view in ((result["shares"], result["worst_group"], "corner"),
-                                    (result["shares_rc"], result["worst_group_rc"], "corner at equal RC product")):
+    for shares, group_key, view in ((result["shares"], result["worst_group"], "By the corner itself"),
+                                    (result["shares_rc"], result["worst_group_rc"], "With the RC product divided out")):
         vdda, temp, passives = group_key
         group = shares[group_key]
         process = max(group, key=lambda item: abs(group[item]))
         outside = [key for key in shares if max(abs(share) for share in shares[key].values()) > ACTIVE_TARGET_PCT]
-        text += [f"By the {view}, the worst group is {volts(vdda)} V, {degrees(temp)} C and {passives} passives, "
-                 f"where {process} transistors move it by {group[process]:+.2f}%, and {len(outside)} of "
-                 f"{len(shares)} groups leave +-{ACTIVE_TARGET_PCT:g}%.", ""]
+        text += [f"{view}, the worst group is {volts(vdda)} V, {degrees(temp)} C and {passives} passives, where "
+                 f"{process} transistors move the corner by {group[process]:+.2f}%. {len(outside)} of {len(shares)} "
+                 f"groups leave +-{ACTIVE_TARGET_PCT:g}%.", ""]
 
     text += ["Every point", "-----------", ""]
     header = ["Point", "Process", "VDDA (V)", "VDDD (V)", "Temp. (C)", "Passives", "RC product"]
@@ -425,7 +434,7 @@ def render(rows, points, values, cells, result, reference, run, circuit):
         name = point["name"] + (" (exempt)" if point["name"] in exempt else "")
         cells = [name, point["process"], volts(point["vdda"]), volts(point["vddd"]), degrees(point["temp"]),
                  point["passives"], f"{result['products'][point['name']]:.3f}"]
-        cells += [f"{figures[row['figure']]:.4g}" for row in rows]
+        cells += [figure(row, figures[row["figure"]]) for row in rows]
         body.append(cells)
     text += list_table(header, body)
     return "\n".join(text).rstrip("\n") + "\n"

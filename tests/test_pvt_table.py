@@ -36,7 +36,7 @@ def write_run(folder, points, values):
         for bench, names in BENCHES.items():
             run = folder / "spec" / bench / point["name"]
             run.mkdir(parents=True)
-            (run / "cells.spice").write_text(CELLS)
+            (run / "cells.spice").write_text(CELLS if bench != "rc" else "* The cells of bench rc\n")
             lines = [f"{name} = {values[point['name']][name]!r}" for name in names]
             if bench == "hd3":
                 (run / "run.log").write_text(title(point) + "\ngain_4m = 1.25\n")
