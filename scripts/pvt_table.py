@@ -325,8 +325,12 @@ def limit_text(row):
     return f"at most {row['max']:g} {row['unit']}"
 
 
-def figure(row, value):
+def formatted(row, value):
     return f"{value:.{DECIMALS.get(row['name'], 3)}f}"
+
+
+def with_unit(row, value):
+    return f"{formatted(row, value)} {row['unit']}"
 
 
 def list_table(header, body, widths=None):
@@ -360,17 +364,14 @@ def render(rows, points, values, cells, result, reference, run, circuit):
             "over the same product at the reference point.", ""]
 
     text += ["Worst points", "------------", ""]
-    body = []
-    for row in rows:
-        name = result["worst"][row["name"]]
-        body.append([f"{row['about']} (``{row['name']}``)", limit_text(row), name,
-                     f"{figure(row, values[name][row['figure']])} {row['unit']}",
-                     f"{figure(row, margin(row, values[name][row['figure']]))} {row['unit']}"])
+    worst_rows = [(row, result["worst"][row["name"]], f"{row['about']} (``{row['name']}``)") for row in rows]
     if result["worst_held"] is not None:
-        name = result["worst_held"]
-        body.append([f"{corner_row['about']} (``{corner_row['name']}``), points not exempt", limit_text(corner_row),
-                     name, f"{figure(corner_row, values[name][corner_row['figure']])} {corner_row['unit']}",
-                     f"{figure(corner_row, margin(corner_row, values[name][corner_row['figure']]))} {corner_row['unit']}"])
+        label = f"{corner_row['about']} (``{corner_row['name']}``), points not exempt"
+        worst_rows.append((corner_row, result["worst_held"], label))
+    body = []
+    for row, name, label in worst_rows:
+        value = values[name][row["figure"]]
+        body.append([label, limit_text(row), name, with_unit(row, value), with_unit(row, margin(row, value))])
     text += list_table(["Row", "Limit", "Worst point", "Figure", "Margin"], body, [40, 14, 20, 13, 10])
 
     text += ["Misses", "------", ""]
@@ -378,7 +379,7 @@ def render(rows, points, values, cells, result, reference, run, circuit):
         text += ["The table lists every figure outside its row's window. The corner row leaves out its exempt "
                  "points, whose other rows still count.", ""]
         by_row = {row["name"]: row for row in rows}
-        body = [[f"``{row}``", name, describe(by_name[name]), f"{figure(by_row[row], value)} {by_row[row]['unit']}",
+        body = [[f"``{row}``", name, describe(by_name[name]), with_unit(by_row[row], value),
                  "yes" if name in exempt else "no"] for row, name, value in result["misses"]]
         text += list_table(["Row", "Point", "Conditions", "Figure", "Exempt from the corner"], body,
                            [14, 22, 36, 14, 14])
@@ -434,7 +435,7 @@ def render(rows, points, values, cells, result, reference, run, circuit):
         name = point["name"] + (" (exempt)" if point["name"] in exempt else "")
         cells = [name, point["process"], volts(point["vdda"]), volts(point["vddd"]), degrees(point["temp"]),
                  point["passives"], f"{result['products'][point['name']]:.3f}"]
-        cells += [figure(row, figures[row["figure"]]) for row in rows]
+        cells += [formatted(row, figures[row["figure"]]) for row in rows]
         body.append(cells)
     text += list_table(header, body)
     return "\n".join(text).rstrip("\n") + "\n"

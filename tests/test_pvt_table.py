@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 import tomllib
@@ -183,23 +184,40 @@ def test_key_format():
     assert ":" not in pvt_table.exempt_key("sf_1v62_m40_high")
 
 
-@pytest.mark.parametrize("damage, message", [
-    (lambda run: shutil.rmtree(run / "spec/noise/sf_1v62_27_typ"), "sf_1v62_27_typ: no output of bench noise"),
-    (lambda run: (run / "spec/ac/fs_1v62_27_typ/run.log").write_text(
-        "Circuit: * run at fs, 1.62 v, 27 c\nf3db_mhz = 24.1\npeaking_db = 0\n"), "fs_1v62_27_typ: bench ac printed no atten_100m_db"),
-    (lambda run: (run / "spec/hd3/tt_1v62_27_typ/post.log").write_text("hd3_dbc = nan\n"), "tt_1v62_27_typ: hd3.hd3_dbc"),
-    (lambda run: (run / "spec/hd3/ss_1v62_27_typ/post.log").write_text("hd3_dbc = -4l.0\n"), "ss_1v62_27_typ: hd3.hd3_dbc"),
-    (lambda run: (run / "spec/rc/reference/run.log").open("a").write("Error: RHS \"x\" invalid\n"), "reference: bench rc failed"),
-    (lambda run: (run / "spec/hd3/ff_1v62_27_typ/post.log").write_text("Traceback (most recent call last):\n"), "ff_1v62_27_typ: bench hd3 failed"),
-    (lambda run: (run / "spec/noise/ss_1v98_125_low/cells.spice").unlink(), "ss_1v98_125_low: bench noise left no cells.spice"),
-    (lambda run: (run / "spec/ac/ss_1v98_125_low/cells.spice").write_text("* The cells of bench ac\n* biquad2\n"), "different netlists"),
-    (lambda run: (run / "spec/stability/tt_1v98_125_low/run.log").write_text(
-        "Circuit: * run at tt, 1.8 v, 27 c\npm_bq1_deg = 60\npm_bq2_deg = 70\n"), "tt_1v98_125_low: bench stability ran at another corner"),
-])
+def replace(path, text):
+    return lambda run: (run / path).write_text(text)
+
+
+def append(path, text):
+    return lambda run: (run / path).write_text((run / path).read_text() + text)
+
+
+def remove(path):
+    return lambda run: shutil.rmtree(run / path) if (run / path).is_dir() else (run / path).unlink()
+
+
+DAMAGES = [
+    (remove("spec/noise/sf_1v62_27_typ"), "sf_1v62_27_typ: no output of bench noise"),
+    (replace("spec/ac/fs_1v62_27_typ/run.log",
+             "Circuit: * run at fs, 1.62 v, 27 c\nf3db_mhz = 24.1\npeaking_db = 0\n"),
+     "fs_1v62_27_typ: bench ac printed no atten_100m_db"),
+    (replace("spec/hd3/tt_1v62_27_typ/post.log", "hd3_dbc = nan\n"), "tt_1v62_27_typ: hd3.hd3_dbc reads nan"),
+    (replace("spec/hd3/ss_1v62_27_typ/post.log", "hd3_dbc = -4l.0\n"), "ss_1v62_27_typ: hd3.hd3_dbc = -4l.0 is not"),
+    (append("spec/rc/reference/run.log", 'Error: RHS "x" invalid\n'), "reference: bench rc failed"),
+    (replace("spec/hd3/ff_1v62_27_typ/post.log", "Traceback (most recent call last):\n"),
+     "ff_1v62_27_typ: bench hd3 failed"),
+    (remove("spec/noise/ss_1v98_125_low/cells.spice"), "ss_1v98_125_low: bench noise left no cells.spice"),
+    (replace("spec/ac/ss_1v98_125_low/cells.spice", "* The cells of bench ac\n* biquad2\n"), "different netlists"),
+    (replace("spec/stability/tt_1v98_125_low/run.log", "Circuit: * run at tt, 1.8 v, 27 c\npm_bq1_deg = 60\n"),
+     "tt_1v98_125_low: bench stability ran at another corner"),
+]
+
+
+@pytest.mark.parametrize("damage, message", DAMAGES)
 def test_damaged_run_fails(case, damage, message):
     folder, points = case
     damage(folder / "run")
-    with pytest.raises(GridError, match=message.replace("(", r"\(").replace(")", r"\)")):
+    with pytest.raises(GridError, match=re.escape(message)):
         run_case(folder, points)
 
 
