@@ -15,7 +15,7 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 DECIMALS = {"corner_3db": 2, "peaking": 3, "atten_100m": 1, "hd3": 2, "noise": 1, "stability_bq1": 1,
             "stability_bq2": 1}
 ACTIVE_TARGET_PCT = 2.0
-BEGIN_MARKER = "# rows from here to the end line are written by make pvt from the grid's measured RC products"
+BEGIN_MARKER = "# rows from here to the end line are written by make pvt: the points exempt by their measured RC product, then every miss"
 END_MARKER = "# end of the rows written by make pvt"
 
 TITLE_LINE = re.compile(r"^Circuit: \* run at (?P<process>\w+), (?P<vdd>[\d.]+) v, (?P<temp>-?[\d.]+) c"
@@ -281,7 +281,25 @@ def exempt_reason(point, product, predicted, measured):
             f"{predicted:.2f} MHz and {measured:.2f} MHz is measured (make pvt, doc/pvt.rst)")
 
 
-def pending_block(points, values, result, corner_figure):
+def miss_key(row_name):
+    return f"pvt_miss_{row_name}"
+
+
+def miss_reason(row, found):
+    """One pending reason for a row's misses over the grid, worst first."""
+    found = sorted(found, key=lambda miss: margin(row, miss[2]))
+    worst_name, worst_value = found[0][1], found[0][2]
+    others = ", ".join(name for _, name, _ in found[1:])
+    points = f"{len(found)} grid point{'s' if len(found) > 1 else ''}"
+    if row["name"] == CORNER_ROW:
+        points += " that the RC product does not exempt"
+    text = f"{row['name']} misses at {points}, worst {with_unit(row, worst_value)} at {worst_name}"
+    if others:
+        text += f", and at {others}"
+    return text + " (make pvt, doc/pvt.rst)"
+
+
+def pending_block(points, values, result, corner_figure, rows=()):
     lines = [BEGIN_MARKER]
     by_name = {point["name"]: point for point in points}
     for name in result["exempt"]:
@@ -289,6 +307,10 @@ def pending_block(points, values, result, corner_figure):
         reason = exempt_reason(by_name[name], result["products"][name], result["predicted"][name],
                                values[name][corner_figure])
         lines.append(f"{key:<29} {reason}")
+    for row in rows:
+        found = [miss for miss in result["misses"] if miss[0] == row["name"]]
+        if found:
+            lines.append(f"{miss_key(row['name']):<29} {miss_reason(row, found)}")
     lines.append(END_MARKER)
     return lines
 
@@ -478,7 +500,7 @@ def main(argv=None):
         pending = None
         if arguments.pending:
             corner_figure = next(row["figure"] for row in rows if row["name"] == CORNER_ROW)
-            block = pending_block(points, values, result, corner_figure)
+            block = pending_block(points, values, result, corner_figure, rows)
             try:
                 pending = rewrite_pending(Path(arguments.pending).read_text(), block)
             except OSError as error:

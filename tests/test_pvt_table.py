@@ -273,3 +273,28 @@ def test_grid_points():
 
 def test_grid_file_is_current():
     assert (ROOT / "pvt/grid.toml").read_text() == grid.render()
+
+
+def test_pending_rows_of_misses(case):
+    folder, points = case
+    rows, values, result = run_case(folder, points)
+    block = pvt_table.pending_block(points, values, result, "ac.f3db_mhz", rows)
+    missed = {line.split()[0]: line for line in block if line.startswith("pvt_miss_")}
+
+    assert list(missed) == ["pvt_miss_corner_3db", "pvt_miss_peaking", "pvt_miss_hd3"]
+    assert "2 grid points that the RC product does not exempt" in missed["pvt_miss_corner_3db"]
+    assert "worst 31.20 MHz at tt_1v98_125_low, and at tt_1v62_m40_high" in missed["pvt_miss_corner_3db"]
+    assert "worst 1.200 dB at ss_1v98_125_low" in missed["pvt_miss_peaking"]
+    assert "exempt" not in missed["pvt_miss_hd3"] and "-39.50 dBc at ff_1v62_m40_high" in missed["pvt_miss_hd3"]
+    assert block.index(missed["pvt_miss_corner_3db"]) > max(block.index(line) for line in block
+                                                             if line.startswith("pvt_exempt_"))
+
+
+def test_miss_reason_worst_in_both_orders():
+    hd3 = row("hd3")
+    one = [("hd3", "a_point", -38.0), ("hd3", "b_point", -39.0)]
+    assert "worst -38.00 dBc at a_point, and at b_point" in pvt_table.miss_reason(hd3, one)
+    assert "worst -38.00 dBc at a_point, and at b_point" in pvt_table.miss_reason(hd3, one[::-1])
+    stability = row("stability_bq1")
+    low = [("stability_bq1", "a_point", 44.0), ("stability_bq1", "b_point", 30.0)]
+    assert "worst 30" in pvt_table.miss_reason(stability, low) and "at b_point, and at a_point" in pvt_table.miss_reason(stability, low[::-1])
