@@ -62,7 +62,7 @@ set rows {
     {{ptap {rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2}}
      {ptap {nd m3 m3 nd}}
      {ptap {m2p m2n s1p s1n s3p s3n}}}
-    {{iso {m9}} {iso {m1p}} {iso {m10}} {iso {m1n}}}
+    {{iso {m1p}} {iso {m10}} {iso {m9}} {iso {m1n}}}
 }
 
 set ports {inp inn outp outn senp senn nb pb pc en en_b vdda vss}
@@ -81,6 +81,12 @@ set iso_gap 7.0
 set row_x 4.0
 set sensitive {inp inn ap an bp bn f1 f2 gp gn xp xn outp outn}
 set sensitive_pitch 3.0
+set rails {vdda vss}
+
+# sheet and via resistances from the kit's magic tech file (sky130A.tech, extract style ngspice):
+# ohm per square, and ohm per cut with the cut's border, size and spacing of the gds output style
+set sheet {m2 0.125 m4 0.047 m5 0.029}
+set cut {via2 {3.41 0.04 0.2 0.2} via3 {3.41 0.06 0.2 0.2} via4 {0.38 0.19 0.8 0.8}}
 
 proc i {um} { return [expr {int(round($um * 200.0))}] }
 proc um {internal} { return [expr {$internal / 200.0}] }
@@ -95,6 +101,14 @@ proc square {layer x y size} {
     set h [expr {[i $size] / 2}]
     box [expr {[i $x] - $h}] [expr {[i $y] - $h}] [expr {[i $x] + $h}] [expr {[i $y] + $h}]
     paint $layer
+}
+
+# cuts that magic writes into a via rectangle; one fewer a side, because the cuts sit on a grid
+proc cuts {via along} {
+    global cut
+    lassign [dict get $cut $via] ohm border size gap
+    set n [expr {int(floor(($along - 2 * $border + $gap) / ($size + $gap)))}]
+    return [expr {max(min($n, 1), $n - 1)}]
 }
 
 # via stacks; a stub starts on metal3 above a point of the given layer
@@ -381,7 +395,7 @@ proc stub {net x y} {
 
 # transistor: sources and drains on metal2 across the fingers, gates on metal1 across the contacts
 proc draw_mos {nets} {
-    global unit shapes ox oy stub_pitch
+    global unit shapes ox oy stub_pitch rails
     set stripes {}
     foreach r [shapes_of $shapes viali] {
         lassign $r x1 y1 x2 y2
@@ -394,7 +408,7 @@ proc draw_mos {nets} {
     set level(s) [expr {$ys1 + 0.25 * $height}]
     set level(d) [expr {$ys1 + 0.75 * $height}]
 
-    global device
+    global device rails
     set inner [expr {[dict exists $nets b] ? 1 : 0}]
     set dummy [dict exists [lrange [dict get $device [dict get $unit name]] 1 end] each]
     if {$inner && !$dummy} {
@@ -412,6 +426,9 @@ proc draw_mos {nets} {
     }
 
     foreach terminal {s d} parity {0 1} {
+        if {[dict get $nets $terminal] in $rails && !$inner && !$dummy} {
+            rail_band $stripes $parity $ys1 $height [list $at(g) $at(s) $at(d)]
+        }
         set y $level($terminal)
         set xs {}
         set index 0
@@ -465,6 +482,52 @@ proc draw_mos {nets} {
         via_up li $x $y
         stub [dict get $nets b] $x $y
     }
+}
+
+# rail terminal: a metal2 band over the lower part of the fingers, via1 along each finger, and
+# via2 and via3 columns up to the row's metal4 sheet, clear of the unit's own stubs
+proc rail_band {stripes parity ys1 height stubs} {
+    global unit rail_units
+    set y1 [expr {$ys1 + 0.05}]
+    set y2 [expr {$ys1 + max(0.45 * $height, 0.8)}]
+    set xs {}
+    set index 0
+    foreach stripe $stripes {
+        if {$index % 2 == $parity} {lappend xs [lindex $stripe 0]}
+        incr index
+    }
+    set fed {}
+    foreach x $xs {
+        set clear 1
+        foreach stub $stubs {
+            if {abs($x - $stub) < 1.0} {set clear 0}
+        }
+        if {$clear} {lappend fed $x}
+    }
+    # a switch of one or two fingers has no room beside its stubs and keeps its strap
+    if {$fed eq ""} return
+
+    set n2 0
+    set n3 0
+    foreach x $xs {
+        rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+        if {$x ni $fed} continue
+        rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.12}] [expr {$x + 0.14}] [expr {$y2 - 0.12}]
+        rect m3 [expr {$x - 0.25}] [expr {$y1 + 0.04}] [expr {$x + 0.25}] [expr {$y2 - 0.04}]
+        rect via3 [expr {$x - 0.16}] [expr {$y1 + 0.12}] [expr {$x + 0.16}] [expr {$y2 - 0.12}]
+        incr n2 [expr {[cuts via2 0.28] * [cuts via2 [expr {$y2 - $y1 - 0.24}]]}]
+        incr n3 [expr {[cuts via3 0.32] * [cuts via3 [expr {$y2 - $y1 - 0.24}]]}]
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y2
+    # the longest metal2 run from a finger to the nearest column
+    set run 0
+    foreach x $xs {
+        set nearest [tcl::mathfunc::min {*}[lmap f $fed {expr {abs($x - $f)}}]]
+        set run [expr {max($run, $nearest)}]
+    }
+    lappend rail_units [list [dict get $unit row] [dict get $unit name] [dict get $unit inst] \
+        [expr {[dict get $unit x] + [dict get $unit w]}] [dict get $unit w] $n2 $n3 $run [expr {$y2 - $y1}]]
 }
 
 # resistor heads, joined after every unit is read
@@ -600,6 +663,7 @@ proc draw_mim {nets} {
 
 set reach {}
 set reached {}
+set rail_units {}
 foreach unit $units {
     set shapes [read_cell [dict get $unit cell]]
     lassign [dict get $offset [dict get $unit inst]] ox oy
@@ -663,13 +727,78 @@ foreach net [lsort [dict keys $spine]] {
         rect m3 [expr {$spine_x - $stub_width / 2}] [expr {[tcl::mathfunc::min {*}$levels] - $stub_width / 2}] \
             [expr {$spine_x + $stub_width / 2}] [expr {[tcl::mathfunc::max {*}$levels] + $stub_width / 2}]
     }
-    if {$net in $ports} {
+    if {$net in $ports && $net ni $rails} {
         set track [lindex $levels 0]
         box [i [expr {$spine_x - 0.25}]] [i [expr {$track - 0.25}]] [i [expr {$spine_x + 0.25}]] [i [expr {$track + 0.25}]]
         label $net c metal4
         port make
     }
 }
+
+# rail sheets: metal4 over the devices of each rail row, joined by via4 to a metal5 sheet that
+# also covers the row's channels; the rails' pins are the sheets' left edges
+set rail_rows {}
+foreach entry $rail_units {dict lappend rail_rows [lindex $entry 0] $entry}
+set left [expr {$column_x - 1.5}]
+set right 0
+foreach placed $units {set right [expr {max($right, [dict get $placed x] + [dict get $placed w])}]}
+set right [expr {$right + 2.0}]
+set report {}
+foreach row [lsort -integer [dict keys $rail_rows]] {
+    set x1 1e9
+    set x2 -1e9
+    set y1 1e9
+    set y2 -1e9
+    foreach placed $units {
+        if {[dict get $placed row] != $row} continue
+        set x1 [expr {min($x1, [dict get $placed x])}]
+        set x2 [expr {max($x2, [dict get $placed x] + [dict get $placed w])}]
+        set y1 [expr {min($y1, [dict get $placed y])}]
+        set y2 [expr {max($y2, [dict get $placed y] + [dict get $placed h])}]
+    }
+    set net [lindex [dict get $device [lindex [dict get $rail_rows $row] 0 1]] 1]
+    foreach name [lmap entry [dict get $rail_rows $row] {lindex $entry 1}] {
+        set spec [lrange [dict get $device $name] 1 end]
+        foreach terminal {s d} {
+            if {[dict get $spec $terminal] in $rails} {set net [dict get $spec $terminal]}
+        }
+    }
+    # the metal5 sheet reaches down over the channel below (vdda) or up to the top (vss)
+    set below [expr {$row > 0 ? [tcl::mathfunc::min {*}[dict values [lindex $channels [expr {$row - 1}]]]] - 1.0 : $y1}]
+    set above [expr {[tcl::mathfunc::max {*}[dict values [lindex $channels $row]]] + 0.5}]
+    if {$net eq "vss"} {
+        set below [expr {$y1 - 0.5}]
+        set above [expr {[tcl::mathfunc::max {*}[dict values [lindex $channels end]]] + 1.0}]
+    }
+    rect m4 $x1 $y1 $x2 $y2
+    rect m5 $left $below $right $above
+    rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    box [i $left] [i $below] [i [expr {$left + 2.0}]] [i $above]
+    label $net c metal5
+    port make
+
+    # pin to each device: metal5 from the pin edge, via4 and metal4 over the unit, the unit's
+    # via3 and via2 columns, and the metal2 band to the farthest finger
+    set m4_height [expr {$y2 - $y1}]
+    set m5_height [expr {$above - $below}]
+    foreach entry [dict get $rail_rows $row] {
+        lassign $entry -> name inst end width n2 n3 run band
+        set n4 [expr {max(1, [cuts via4 $width] * [cuts via4 [expr {$m4_height - 0.2}]])}]
+        set ohm [expr {[dict get $sheet m5] * ($end - $left) / $m5_height \
+            + [lindex [dict get $cut via4] 0] / $n4 + [dict get $sheet m4] * $m4_height / 2.0 / $width \
+            + [lindex [dict get $cut via3] 0] / max($n3, 1) + [lindex [dict get $cut via2] 0] / max($n2, 1) \
+            + [dict get $sheet m2] * $run / $band}]
+        if {![dict exists $report $net] || $ohm > [lindex [dict get $report $net] 1]} {
+            dict set report $net [list $name $ohm $inst]
+        }
+    }
+}
+set file [open rails.txt w]
+foreach net [lsort [dict keys $report]] {
+    lassign [dict get $report $net] name ohm inst
+    puts $file [format "%-5s worst device %-4s (unit %s) %.3f ohm from the pin" $net $name $inst $ohm]
+}
+close $file
 
 select top cell
 writeall force

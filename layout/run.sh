@@ -10,3 +10,4 @@ if grep -q "problems occurred" magic.log; then
     exit 1
 fi
 test -s biquad2.gds
+cat rails.txt
