@@ -20,6 +20,10 @@ xrs2d s2 t vss sky130_fd_pr__res_high_po w=2.85 l=26.8
 xrs2e s2 t vss sky130_fd_pr__res_high_po w=2.85 l=26.8
 xrs2f s2 t vss sky130_fd_pr__res_high_po w=2.85 l=26.8
 
+* dummy units at both ends of the ratio array, shorted to vss, so the end units see the same etch
+xrda vss vss vss sky130_fd_pr__res_high_po w=2.85 l=26.8
+xrdb vss vss vss sky130_fd_pr__res_high_po w=2.85 l=26.8
+
 * 0.96 ma tail, mirrored 11.25 to 1 from nb; the pair carries as much as the cascodes, which keeps
 * its current swing under a third and hd3 low
 xm3 t nb vss vss sky130_fd_pr__nfet_01v8 w=720 l=0.5 nf=72 ad=208.8 as=208.8 pd=740.88 ps=740.88

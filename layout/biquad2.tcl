@@ -35,12 +35,13 @@ set device {
     rs2   {res w 2.85 l 26.8 a s2 b t}
     rl1   {res w 2.85 l 26.8 a ln b vss}
     rl2   {res w 2.85 l 26.8 a lp b vss}
+    rd    {res w 2.85 l 26.8 a vss b vss}
     r1p   {res w 0.35 l 11.1 a inp b ap}
     r1n   {res w 0.35 l 11.1 a inn b an}
     r2p   {res w 0.35 l 11.1 a bp b ap}
     r2n   {res w 0.35 l 11.1 a bn b an}
-    c1p   {mim area 2834 w 26 nx 2 ny 2 top ap bottom outp}
-    c1n   {mim area 2834 w 26 nx 2 ny 2 top an bottom outn}
+    c1p   {mim area 2792 w 26 nx 2 ny 2 top ap bottom outp}
+    c1n   {mim area 2792 w 26 nx 2 ny 2 top an bottom outn}
     c2p   {mim area 400 w 20 nx 1 ny 1 top bp bottom vss}
     c2n   {mim area 400 w 20 nx 1 ny 1 top bn bottom vss}
     cxp   {mim area 4976 w 20 nx 5 ny 2 top xp bottom vss}
@@ -59,7 +60,7 @@ set rows {
     {{ntap {m5 m6 m6 m5}}
      {ntap {m7 m8 m8 m7 s4p s4n}}
      {ntap {m3p m3n m3n m3p}}}
-    {{ptap {rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2}}
+    {{ptap {rd rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rd}}
      {ptap {nd m3 m3 nd}}
      {ptap {m2p m2n s1p s1n s3p s3n}}}
     {{iso {m1p}} {iso {m10}} {iso {m9}} {iso {m1n}}}
@@ -763,8 +764,9 @@ foreach row [lsort -integer [dict keys $rail_rows]] {
             if {[dict get $spec $terminal] in $rails} {set net [dict get $spec $terminal]}
         }
     }
-    # the metal5 sheet reaches down over the channel below (vdda) or up to the top (vss)
-    set below [expr {$row > 0 ? [tcl::mathfunc::min {*}[dict values [lindex $channels [expr {$row - 1}]]]] - 1.0 : $y1}]
+    # the metal5 sheet covers the row and its channel (vdda), or everything above (vss); it stays off
+    # the channel below, where bp and bn run
+    set below [expr {$y1 - 0.5}]
     set above [expr {[tcl::mathfunc::max {*}[dict values [lindex $channels $row]]] + 0.5}]
     if {$net eq "vss"} {
         set below [expr {$y1 - 0.5}]
@@ -777,14 +779,16 @@ foreach row [lsort -integer [dict keys $rail_rows]] {
     label $net c metal5
     port make
 
-    # pin to each device: metal5 from the pin edge, via4 and metal4 over the unit, the unit's
+    # pin to each device: the sheets from the pin edge, via4 and metal4 over the unit, the unit's
     # via3 and via2 columns, and the metal2 band to the farthest finger
     set m4_height [expr {$y2 - $y1}]
     set m5_height [expr {$above - $below}]
     foreach entry [dict get $rail_rows $row] {
         lassign $entry -> name inst end width n2 n3 run band
         set n4 [expr {max(1, [cuts via4 $width] * [cuts via4 [expr {$m4_height - 0.2}]])}]
-        set ohm [expr {[dict get $sheet m5] * ($end - $left) / $m5_height \
+        # over the row, the metal4 sheet carries current beside the metal5 one
+        set ohm [expr {[dict get $sheet m5] * ($x1 - $left) / $m5_height \
+            + ($end - $x1) / ($m5_height / [dict get $sheet m5] + $m4_height / [dict get $sheet m4]) \
             + [lindex [dict get $cut via4] 0] / $n4 + [dict get $sheet m4] * $m4_height / 2.0 / $width \
             + [lindex [dict get $cut via3] 0] / max($n3, 1) + [lindex [dict get $cut via2] 0] / max($n2, 1) \
             + [dict get $sheet m2] * $run / $band}]
