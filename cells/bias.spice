@@ -28,9 +28,14 @@ xm8 b2 pref vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 
 xs8 c2 fc_ab b2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs9 nb2 en2_ab c2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pb2: biquad2 sources, 160 ua through large devices for matching, plus 160 ua during fast-charge
-* because the line carries about 7 pf of gates
-xm9 p3 iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=132.6 ps=132.6
+* pb2: biquad2 sources, 160 ua at tt: 97 ua mirrored from iref and 63 ua through three of gain2's unit
+* resistors from the branch. the resistor share follows 1/r and vdda - vsg, so gain2's load current keeps
+* out2 near 0.34 v over the passives' corner, higher at 1.98 v where ssf_n's m2 needs it and lower at
+* 1.62 v where gain2's stack needs it. fast-charge adds 160 ua, because the line carries about 7 pf of gates
+xm9 p3 iref vss vss sky130_fd_pr__nfet_01v8 w=77.6 l=0.5 nf=8 ad=22.5 as=22.5 pd=79.92 ps=79.92
+xr9a p3 r9a vss sky130_fd_pr__res_high_po w=2.85 l=29.5
+xr9b r9a r9b vss sky130_fd_pr__res_high_po w=2.85 l=29.5
+xr9c r9b vss vss sky130_fd_pr__res_high_po w=2.85 l=29.5
 xs10 pb2 en2_a p3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=33.16 ps=33.16
 xm10 pb2 pb2 vdda vdda sky130_fd_pr__pfet_01v8 w=76.8 l=0.5 nf=8 ad=22.27 as=22.27 pd=79.12 ps=79.12
 xs11 pb2 en2_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,12 +43,12 @@ xm11 b3 iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=37.12 as=37.12
 xs12 c3 fc_a b3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs13 pb2 en2_a c3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pc2: cascode gate one cascode vsg below vdda - 10 uA * 25k, which puts the folding
-* sources' drains 0.25 v under vdda at every corner
+* pc2: cascode gate one cascode vsg below vdda - 10 uA * 26k, which puts the folding
+* sources' drains about 0.26 v under vdda
 xm12 p4 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs14 pc2 en2_a p4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm13 pc2 pc2 r4 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr4 vdda r4 vss sky130_fd_pr__res_high_po w=0.35 l=24.2
+xr4 vdda r4 vss sky130_fd_pr__res_high_po w=0.35 l=25.3
 xs15 pc2 en2_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads

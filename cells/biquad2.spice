@@ -26,11 +26,11 @@ xr2nd an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 xr2ne an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 xr2nf an bn vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 
-* c1 5.58 pf and c2 0.82 pf, solved on the extracted layout, whose wiring and mim fringe add to both.
-* c1 is drawn as four 26 x 26.85 um units and c2 as one 20 x 20 um unit, the smallest allowed, which
-* leaves the extracted section 2.0% low in f0 and 2.2% low in q at tt
-xc1p ap outp sky130_fd_pr__cap_mim_m3_1 w=40 l=69.8
-xc1n an outn sky130_fd_pr__cap_mim_m3_1 w=40 l=69.8
+* c1 5.3 pf and c2 0.82 pf, solved on the extracted layout, whose wiring and mim fringe add to both.
+* c1 is drawn as four 26 x 25.5 um units and c2 as one 20 x 20 um unit, the smallest allowed, which
+* leaves the extracted section 4.0% low in f0 and 2.7% low in q at tt
+xc1p ap outp sky130_fd_pr__cap_mim_m3_1 w=40 l=66.25
+xc1n an outn sky130_fd_pr__cap_mim_m3_1 w=40 l=66.25
 xc2p bp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc2n bn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

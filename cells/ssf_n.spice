@@ -1,17 +1,18 @@
 * nmos super source follower of biquad2, drives the output pins
 .subckt ssf_n inp inn outp outn senp senn pb en en_b vdda vss
-* m1 in its own p-well (deep n-well) on the output, matched to gain2's load replica
-xm1p xp inp senp senp sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=87 as=87 pd=308.7 ps=308.7
-xm1n xn inn senn senn sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=87 as=87 pd=308.7 ps=308.7
+* m1 in its own p-well (deep n-well) on the output, matched to gain2's load replica. wide, so its low
+* gate-source voltage leaves gain2's cascodes room at 1.62 v and 125 c
+xm1p xp inp senp senp sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60 ad=174 as=174 pd=617.4 ps=617.4
+xm1n xn inn senn senn sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60 ad=174 as=174 pd=617.4 ps=617.4
 
 * 400 ua sources; the output load takes 100 ua at the 400 mvpp peak
 xm3p xp pb vdda vdda sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=24 ad=55.68 as=55.68 pd=198.96 ps=198.96
 xm3n xn pb vdda vdda sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=24 ad=55.68 as=55.68 pd=198.96 ps=198.96
 
-* feedback devices kept narrow, so their gate-source voltage leaves m1 0.1 v of drain margin at the
-* output peak at 125 c and 1.62 v
-xm2p outp gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
-xm2n outn gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
+* feedback devices narrow and short: m1's drain sits at their gate-source voltage, and m2's own drain at
+* out2, so their gate-source voltage less their saturation voltage must span both margins and the swing
+xm2p outp gp vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.15 nf=4 ad=6.67 as=6.67 pd=24.16 ps=24.16
+xm2n outn gn vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.15 nf=4 ad=6.67 as=6.67 pd=24.16 ps=24.16
 
 * loop switch: off, it parks m2's gate at vss and m1's drain at vdda, so m1's drain junction never
 * forward-biases into its p-well when the test switch drives the pins in mode 1. m1's drain sits near

@@ -12,16 +12,16 @@ set device {
     m3    {nfet w 720 l 0.5 nf 72 d t g nb s vss b vss}
     m5    {pfet w 520 l 0.5 nf 52 d f1 g pb s vdda b vdda}
     m6    {pfet w 520 l 0.5 nf 52 d f2 g pb s vdda b vdda}
-    m7    {pfet w 400 l 0.15 nf 40 d gn g pc s f1 b vdda}
-    m8    {pfet w 400 l 0.15 nf 40 d gp g pc s f2 b vdda}
-    m9    {nfet w 450 l 0.5 nf 45 d gn g gn s ln b ln}
-    m10   {nfet w 450 l 0.5 nf 45 d gp g gp s lp b lp}
-    m1p   {nfet w 300 l 0.5 nf 30 d xp g gp s senp b senp}
-    m1n   {nfet w 300 l 0.5 nf 30 d xn g gn s senn b senn}
+    m7    {pfet w 600 l 0.15 nf 60 d gn g pc s f1 b vdda}
+    m8    {pfet w 600 l 0.15 nf 60 d gp g pc s f2 b vdda}
+    m9    {nfet w 900 l 0.5 nf 90 d gn g gn s ln b ln}
+    m10   {nfet w 900 l 0.5 nf 90 d gp g gp s lp b lp}
+    m1p   {nfet w 600 l 0.5 nf 60 d xp g gp s senp b senp}
+    m1n   {nfet w 600 l 0.5 nf 60 d xn g gn s senn b senn}
     m3p   {pfet w 192 l 0.5 nf 24 d xp g pb s vdda b vdda}
     m3n   {pfet w 192 l 0.5 nf 24 d xn g pb s vdda b vdda}
-    m2p   {nfet w 40 l 0.15 nf 4 d outp g hp s vss b vss}
-    m2n   {nfet w 40 l 0.15 nf 4 d outn g hn s vss b vss}
+    m2p   {nfet w 23 l 0.15 nf 4 d outp g hp s vss b vss}
+    m2n   {nfet w 23 l 0.15 nf 4 d outn g hn s vss b vss}
     s1p   {nfet w 20 l 0.15 nf 2 d xp g en s hp b vss}
     s1n   {nfet w 20 l 0.15 nf 2 d xn g en s hn b vss}
     s3p   {nfet w 2 l 0.15 nf 1 d hp g en_b s vss b vss}
@@ -31,17 +31,17 @@ set device {
     nd    {nfet w 10 l 0.5 nf 1 each 1 d vss g vss s vss b vss}
     dp    {nfet w 10 l 0.5 nf 1 each 1 d s1 g s1 s s1 b s1}
     dn    {nfet w 10 l 0.5 nf 1 each 1 d s2 g s2 s s2 b s2}
-    rs1   {res w 2.85 l 26.8 a s1 b t}
-    rs2   {res w 2.85 l 26.8 a s2 b t}
-    rl1   {res w 2.85 l 26.8 a ln b vss}
-    rl2   {res w 2.85 l 26.8 a lp b vss}
-    rd    {res w 2.85 l 26.8 a vss b vss}
+    rs1   {res w 2.85 l 29.5 a s1 b t}
+    rs2   {res w 2.85 l 29.5 a s2 b t}
+    rl1   {res w 2.85 l 29.5 a ln b vss}
+    rl2   {res w 2.85 l 29.5 a lp b vss}
+    rd    {res w 2.85 l 29.5 a vss b vss}
     r1p   {res w 0.35 l 11.1 a inp b ap}
     r1n   {res w 0.35 l 11.1 a inn b an}
     r2p   {res w 0.35 l 11.1 a bp b ap}
     r2n   {res w 0.35 l 11.1 a bn b an}
-    c1p   {mim area 2792 w 26 nx 2 ny 2 top ap bottom outp}
-    c1n   {mim area 2792 w 26 nx 2 ny 2 top an bottom outn}
+    c1p   {mim area 2650 w 26 nx 2 ny 2 top ap bottom outp}
+    c1n   {mim area 2650 w 26 nx 2 ny 2 top an bottom outn}
     c2p   {mim area 400 w 20 nx 1 ny 1 top bp bottom vss}
     c2n   {mim area 400 w 20 nx 1 ny 1 top bn bottom vss}
     cxp   {mim area 4976 w 20 nx 5 ny 2 top xp bottom vss}
@@ -247,6 +247,7 @@ proc tap_ring {kind x1 y1 x2 y2} {
 set units {}
 set stubs {}
 set channels {}
+set row_tops {}
 set y 0.0
 set row_index -1
 set group_index -1
@@ -349,6 +350,9 @@ foreach row $rows {
     }
     lappend channels $tracks
     set y [expr {$track + $trunk_pitch + $channel_margin}]
+    # room above the vdda row's channel, so that its metal5 sheet is tall enough
+    if {$row_index == 2} {set y [expr {$y + 8.0}]}
+    lappend row_tops $y
     if {$row ne [lindex $rows end]} {
         # deep n-well keeps 4.5 um from other n-wells
         set kinds [lmap group [concat $row [lindex $rows [expr {$row_index + 1}]]] {lindex $group 0}]
@@ -767,7 +771,7 @@ foreach row [lsort -integer [dict keys $rail_rows]] {
     # the metal5 sheet covers the row and its channel (vdda), or everything above (vss); it stays off
     # the channel below, where bp and bn run
     set below [expr {$y1 - 0.5}]
-    set above [expr {[tcl::mathfunc::max {*}[dict values [lindex $channels $row]]] + 0.5}]
+    set above [expr {[lindex $row_tops $row] - 2.1}]
     if {$net eq "vss"} {
         set below [expr {$y1 - 0.5}]
         set above [expr {[tcl::mathfunc::max {*}[dict values [lindex $channels end]]] + 1.0}]
