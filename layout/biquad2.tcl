@@ -6,6 +6,7 @@
 # res: strip width w (0.35 or 2.85) and length l, each unit a parallel strip; a is the bottom head
 # mim: total area, in nx by ny units of width w; the top plate is the first terminal in lvs
 # each 1: the size is that of every unit (dummies)
+# idle 1: conducts only while biquad2 is off, so its rail resistance is not reported
 set device {
     m1    {nfet w 320 l 0.5 nf 32 d f1 g bp s s1 b s1}
     m2    {nfet w 320 l 0.5 nf 32 d f2 g bn s s2 b s2}
@@ -24,10 +25,10 @@ set device {
     m2n   {nfet w 23 l 0.15 nf 4 d outn g hn s vss b vss}
     s1p   {nfet w 20 l 0.15 nf 2 d xp g en s hp b vss}
     s1n   {nfet w 20 l 0.15 nf 2 d xn g en s hn b vss}
-    s3p   {nfet w 2 l 0.15 nf 1 d hp g en_b s vss b vss}
-    s3n   {nfet w 2 l 0.15 nf 1 d hn g en_b s vss b vss}
-    s4p   {pfet w 2 l 0.15 nf 1 d xp g en s vdda b vdda}
-    s4n   {pfet w 2 l 0.15 nf 1 d xn g en s vdda b vdda}
+    s3p   {nfet w 2 l 0.15 nf 1 d hp g en_b s vss b vss idle 1}
+    s3n   {nfet w 2 l 0.15 nf 1 d hn g en_b s vss b vss idle 1}
+    s4p   {pfet w 2 l 0.15 nf 1 d xp g en s vdda b vdda idle 1}
+    s4n   {pfet w 2 l 0.15 nf 1 d xn g en s vdda b vdda idle 1}
     nd    {nfet w 10 l 0.5 nf 1 each 1 d vss g vss s vss b vss}
     dp    {nfet w 10 l 0.5 nf 1 each 1 d s1 g s1 s s1 b s1}
     dn    {nfet w 10 l 0.5 nf 1 each 1 d s2 g s2 s s2 b s2}
@@ -221,7 +222,14 @@ proc slot_width {name} {
     switch [lindex [dict get $device $name] 0] {
         res {return 2.2}
         mim {return 0}
-        default {return [expr {3 * $stub_pitch}]}
+        default {
+            # a narrow device on a rail gets a wider slot, so that via columns fit between its stubs
+            set spec [lrange [dict get $device $name] 1 end]
+            if {[dict get $spec s] in {vdda vss} && [dict get $spec w] < 60} {
+                return [expr {6 * $stub_pitch}]
+            }
+            return [expr {3 * $stub_pitch}]
+        }
     }
 }
 
@@ -413,7 +421,7 @@ proc draw_mos {nets} {
     set level(s) [expr {$ys1 + 0.25 * $height}]
     set level(d) [expr {$ys1 + 0.75 * $height}]
 
-    global device rails
+    global device
     set inner [expr {[dict exists $nets b] ? 1 : 0}]
     set dummy [dict exists [lrange [dict get $device [dict get $unit name]] 1 end] each]
     if {$inner && !$dummy} {
@@ -432,7 +440,7 @@ proc draw_mos {nets} {
 
     foreach terminal {s d} parity {0 1} {
         if {[dict get $nets $terminal] in $rails && !$inner && !$dummy} {
-            rail_band $stripes $parity $ys1 $height [list $at(g) $at(s) $at(d)]
+            rail_band $stripes $parity $ys1 $height $at($terminal) [list $at(g) $at(s) $at(d)]
         }
         set y $level($terminal)
         set xs {}
@@ -489,42 +497,53 @@ proc draw_mos {nets} {
     }
 }
 
-# rail terminal: a metal2 band over the lower part of the fingers, via1 along each finger, and
-# via2 and via3 columns up to the row's metal4 sheet, clear of the unit's own stubs
-proc rail_band {stripes parity ys1 height stubs} {
-    global unit rail_units
+# rail terminal: a metal2 band over the lower part of the fingers, under 3 um so that the wide-metal
+# spacing stays out, via1 along each finger, and
+# via2 and via3 columns up to the row's metal4 sheet, on the terminal's own stub and on every
+# finger clear of the unit's stubs
+proc rail_band {stripes parity ys1 height own stubs} {
+    global unit units rail_units
     set y1 [expr {$ys1 + 0.05}]
-    set y2 [expr {$ys1 + max(0.45 * $height, 0.8)}]
+    set y2 [expr {$ys1 + max(min(0.6 * $height, 0.75 * $height - 0.4, 2.95), 0.8)}]
     set xs {}
     set index 0
     foreach stripe $stripes {
         if {$index % 2 == $parity} {lappend xs [lindex $stripe 0]}
         incr index
     }
-    set fed {}
+    set fed [list $own]
     foreach x $xs {
         set clear 1
         foreach stub $stubs {
-            if {abs($x - $stub) < 1.0} {set clear 0}
+            if {abs($x - $stub) < 0.85} {set clear 0}
         }
         if {$clear} {lappend fed $x}
     }
-    # a switch of one or two fingers has no room beside its stubs and keeps its strap
-    if {$fed eq ""} return
 
-    set n2 0
-    set n3 0
     foreach x $xs {
         rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
         rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
-        if {$x ni $fed} continue
+    }
+    set n2 0
+    set n3 0
+    foreach x $fed {
         rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.12}] [expr {$x + 0.14}] [expr {$y2 - 0.12}]
         rect m3 [expr {$x - 0.25}] [expr {$y1 + 0.04}] [expr {$x + 0.25}] [expr {$y2 - 0.04}]
         rect via3 [expr {$x - 0.16}] [expr {$y1 + 0.12}] [expr {$x + 0.16}] [expr {$y2 - 0.12}]
         incr n2 [expr {[cuts via2 0.28] * [cuts via2 [expr {$y2 - $y1 - 0.24}]]}]
         incr n3 [expr {[cuts via3 0.32] * [cuts via3 [expr {$y2 - $y1 - 0.24}]]}]
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y2
+    # the terminal's own stub meets the metal4 sheet along its length over the row
+    set top 0
+    foreach placed $units {
+        if {[dict get $placed row] == [dict get $unit row]} {set top [expr {max($top, [dict get $placed y] + [dict get $placed h] - 0.3)}]}
+    }
+    if {$top - $y2 > 0.6} {
+        rect via3 [expr {$own - 0.16}] $y2 [expr {$own + 0.16}] $top
+        incr n3 [expr {[cuts via3 0.32] * [cuts via3 [expr {$top - $y2}]]}]
+    }
+    set reach [concat $xs [list $own]]
+    rect m2 [expr {[tcl::mathfunc::min {*}$reach] - 0.3}] $y1 [expr {[tcl::mathfunc::max {*}$reach] + 0.3}] $y2
     # the longest metal2 run from a finger to the nearest column
     set run 0
     foreach x $xs {
@@ -545,14 +564,14 @@ proc draw_res {nets} {
     }
     foreach terminal {a b} head [lsort -real -index 1 $contacts] side {bottom top} {
         lassign $head x y
-        dict lappend heads "[dict get $unit group] $side" [list [dict get $nets $terminal] $x $y [dict get $unit row]]
+        dict lappend heads "[dict get $unit group] $side" [list [dict get $nets $terminal] $x $y [dict get $unit row] [dict get $unit name]]
     }
 }
 
 # a head row with at most two nets gets a metal2 strap a net across the head and one stub a net;
 # otherwise each head has its own stub beside the strip
 proc join_heads {} {
-    global heads stubs reach reached
+    global heads stubs reach reached rails rail_units
     foreach key [dict keys $heads] {
         set list [dict get $heads $key]
         set nets [lsort -unique [lmap head $list {lindex $head 0}]]
@@ -600,6 +619,25 @@ proc join_heads {} {
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
             via_up m2 $x $y
             lappend stubs [list $row $net $x $y]
+
+            # rail heads: the strap grows upward, and each head gets via2 and via3 columns beside it,
+            # clear of the bottom stubs, up to the row's metal4 sheet
+            if {$net in $rails && [lindex $key 1] eq "top"} {
+                rect m2 [expr {min($x, [tcl::mathfunc::min {*}$xs]) - 0.25}] [expr {$y - 0.25}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 2.65}] [expr {$y + 1.3}]
+                foreach head $list {
+                    lassign $head name hx hy hrow device
+                    if {$name ne $net} continue
+                    set x1 [expr {$hx + 0.4}]
+                    set x2 [expr {$hx + 2.45}]
+                    rect via2 $x1 [expr {$y - 0.12}] $x2 [expr {$y + 1.15}]
+                    rect m3 [expr {$x1 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.1}] [expr {$y + 1.23}]
+                    rect via3 $x1 [expr {$y - 0.12}] $x2 [expr {$y + 1.15}]
+                    set n2 [expr {[cuts via2 [expr {$x2 - $x1}]] * [cuts via2 1.27]}]
+                    set n3 [expr {[cuts via3 [expr {$x2 - $x1}]] * [cuts via3 1.27]}]
+                    lappend rail_units [list $hrow $device head $x2 [expr {$x2 - $x1}] $n2 $n3 1.5 1.55]
+                }
+            }
 
             # a capacitor array right below rises straight to the strap instead of using the channels
             if {$below ne ""} {
@@ -761,11 +799,11 @@ foreach row [lsort -integer [dict keys $rail_rows]] {
         set y1 [expr {min($y1, [dict get $placed y])}]
         set y2 [expr {max($y2, [dict get $placed y] + [dict get $placed h])}]
     }
-    set net [lindex [dict get $device [lindex [dict get $rail_rows $row] 0 1]] 1]
+    set net ""
     foreach name [lmap entry [dict get $rail_rows $row] {lindex $entry 1}] {
         set spec [lrange [dict get $device $name] 1 end]
-        foreach terminal {s d} {
-            if {[dict get $spec $terminal] in $rails} {set net [dict get $spec $terminal]}
+        foreach terminal {s d a b} {
+            if {[dict exists $spec $terminal] && [dict get $spec $terminal] in $rails} {set net [dict get $spec $terminal]}
         }
     }
     # the metal5 sheet covers the row and its channel (vdda), or everything above (vss); it stays off
@@ -773,7 +811,6 @@ foreach row [lsort -integer [dict keys $rail_rows]] {
     set below [expr {$y1 - 0.5}]
     set above [expr {[lindex $row_tops $row] - 2.1}]
     if {$net eq "vss"} {
-        set below [expr {$y1 - 0.5}]
         set above [expr {[tcl::mathfunc::max {*}[dict values [lindex $channels end]]] + 1.0}]
     }
     rect m4 $x1 $y1 $x2 $y2
@@ -787,24 +824,40 @@ foreach row [lsort -integer [dict keys $rail_rows]] {
     # via3 and via2 columns, and the metal2 band to the farthest finger
     set m4_height [expr {$y2 - $y1}]
     set m5_height [expr {$above - $below}]
+    set far {}
+    set local {}
     foreach entry [dict get $rail_rows $row] {
         lassign $entry -> name inst end width n2 n3 run band
         set n4 [expr {max(1, [cuts via4 $width] * [cuts via4 [expr {$m4_height - 0.2}]])}]
         # over the row, the metal4 sheet carries current beside the metal5 one
-        set ohm [expr {[dict get $sheet m5] * ($x1 - $left) / $m5_height \
-            + ($end - $x1) / ($m5_height / [dict get $sheet m5] + $m4_height / [dict get $sheet m4]) \
-            + [lindex [dict get $cut via4] 0] / $n4 + [dict get $sheet m4] * $m4_height / 2.0 / $width \
+        set sheets [expr {[dict get $sheet m5] * ($x1 - $left) / $m5_height \
+            + ($end - $x1) / ($m5_height / [dict get $sheet m5] + $m4_height / [dict get $sheet m4])}]
+        # metal4 spreads at 45 degrees from the unit's columns to the via4 cuts above it
+        set own [expr {[lindex [dict get $cut via4] 0] / $n4 + [dict get $sheet m4] * $m4_height / 2.0 / ($width + $m4_height) \
             + [lindex [dict get $cut via3] 0] / max($n3, 1) + [lindex [dict get $cut via2] 0] / max($n2, 1) \
             + [dict get $sheet m2] * $run / $band}]
+        if {![dict exists $far $name] || $sheets > [dict get $far $name]} {dict set far $name $sheets}
+        dict set local $name [expr {([dict exists $local $name] ? [dict get $local $name] : 0.0) + 1.0 / $own}]
+    }
+    foreach name [dict keys $far] {
+        # a shorted dummy carries no current
+        set spec [lrange [dict get $device $name] 1 end]
+        if {[dict exists $spec idle]} continue
+        set open 0
+        foreach terminal {s d a b} {
+            if {[dict exists $spec $terminal] && [dict get $spec $terminal] ni $rails} {set open 1}
+        }
+        if {!$open} continue
+        set ohm [expr {[dict get $far $name] + 1.0 / [dict get $local $name]}]
         if {![dict exists $report $net] || $ohm > [lindex [dict get $report $net] 1]} {
-            dict set report $net [list $name $ohm $inst]
+            dict set report $net [list $name $ohm]
         }
     }
 }
 set file [open rails.txt w]
 foreach net [lsort [dict keys $report]] {
-    lassign [dict get $report $net] name ohm inst
-    puts $file [format "%-5s worst device %-4s (unit %s) %.3f ohm from the pin" $net $name $inst $ohm]
+    lassign [dict get $report $net] name ohm
+    puts $file [format "%-5s worst device %-4s %.3f ohm from the pin" $net $name $ohm]
 }
 close $file
 
