@@ -31,7 +31,8 @@ xs9 nb2 en2_ab c2 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 * pb2: biquad2 sources, 160 ua at tt: 97 ua mirrored from iref and 63 ua through three of gain2's unit
 * resistors from the branch. the resistor share follows 1/r and vdda - vsg, so out2 (gain2's load current
 * times rl) stays within 0.30 to 0.40 v over the passives' corners instead of following rl, higher at
-* 1.98 v where ssf_n's m2 needs it and lower at 1.62 v where gain2's stack needs it. fast-charge adds 160 ua, because the line carries about 7 pf of gates
+* 1.98 v where ssf_n's m2 needs it and lower at 1.62 v where gain2's stack needs it. fast-charge adds
+* 160 ua, because the line carries about 7 pf of gates
 xm9 p3 iref vss vss sky130_fd_pr__nfet_01v8 w=77.6 l=0.5 nf=8 ad=22.5 as=22.5 pd=79.92 ps=79.92
 xr9a p3 r9a vss sky130_fd_pr__res_high_po w=2.85 l=29.5
 xr9b r9a r9b vss sky130_fd_pr__res_high_po w=2.85 l=29.5
