@@ -840,7 +840,7 @@ foreach row [lsort -integer [dict keys $rail_rows]] {
         dict set local $name [expr {([dict exists $local $name] ? [dict get $local $name] : 0.0) + 1.0 / $own}]
     }
     foreach name [dict keys $far] {
-        # a shorted dummy carries no current
+        # idle switches and shorted dummies carry no current while the block runs
         set spec [lrange [dict get $device $name] 1 end]
         if {[dict exists $spec idle]} continue
         set open 0
