@@ -6,41 +6,43 @@
 # res: strip width w (0.35 or 2.85) and length l, each unit a parallel strip; a is the bottom head
 # mim: total area, in nx by ny units of width w; the top plate is the first terminal in lvs
 # each 1: the size is that of every unit (dummies)
+# idle 1: conducts only while biquad2 is off, so its rail resistance is not reported
 set device {
     m1    {nfet w 320 l 0.5 nf 32 d f1 g bp s s1 b s1}
     m2    {nfet w 320 l 0.5 nf 32 d f2 g bn s s2 b s2}
     m3    {nfet w 720 l 0.5 nf 72 d t g nb s vss b vss}
     m5    {pfet w 520 l 0.5 nf 52 d f1 g pb s vdda b vdda}
     m6    {pfet w 520 l 0.5 nf 52 d f2 g pb s vdda b vdda}
-    m7    {pfet w 400 l 0.15 nf 40 d gn g pc s f1 b vdda}
-    m8    {pfet w 400 l 0.15 nf 40 d gp g pc s f2 b vdda}
-    m9    {nfet w 450 l 0.5 nf 45 d gn g gn s ln b ln}
-    m10   {nfet w 450 l 0.5 nf 45 d gp g gp s lp b lp}
-    m1p   {nfet w 300 l 0.5 nf 30 d xp g gp s senp b senp}
-    m1n   {nfet w 300 l 0.5 nf 30 d xn g gn s senn b senn}
+    m7    {pfet w 600 l 0.15 nf 60 d gn g pc s f1 b vdda}
+    m8    {pfet w 600 l 0.15 nf 60 d gp g pc s f2 b vdda}
+    m9    {nfet w 900 l 0.5 nf 90 d gn g gn s ln b ln}
+    m10   {nfet w 900 l 0.5 nf 90 d gp g gp s lp b lp}
+    m1p   {nfet w 600 l 0.5 nf 60 d xp g gp s senp b senp}
+    m1n   {nfet w 600 l 0.5 nf 60 d xn g gn s senn b senn}
     m3p   {pfet w 192 l 0.5 nf 24 d xp g pb s vdda b vdda}
     m3n   {pfet w 192 l 0.5 nf 24 d xn g pb s vdda b vdda}
-    m2p   {nfet w 40 l 0.15 nf 4 d outp g hp s vss b vss}
-    m2n   {nfet w 40 l 0.15 nf 4 d outn g hn s vss b vss}
+    m2p   {nfet w 23 l 0.15 nf 4 d outp g hp s vss b vss}
+    m2n   {nfet w 23 l 0.15 nf 4 d outn g hn s vss b vss}
     s1p   {nfet w 20 l 0.15 nf 2 d xp g en s hp b vss}
     s1n   {nfet w 20 l 0.15 nf 2 d xn g en s hn b vss}
-    s3p   {nfet w 2 l 0.15 nf 1 d hp g en_b s vss b vss}
-    s3n   {nfet w 2 l 0.15 nf 1 d hn g en_b s vss b vss}
-    s4p   {pfet w 2 l 0.15 nf 1 d xp g en s vdda b vdda}
-    s4n   {pfet w 2 l 0.15 nf 1 d xn g en s vdda b vdda}
+    s3p   {nfet w 2 l 0.15 nf 1 d hp g en_b s vss b vss idle 1}
+    s3n   {nfet w 2 l 0.15 nf 1 d hn g en_b s vss b vss idle 1}
+    s4p   {pfet w 2 l 0.15 nf 1 d xp g en s vdda b vdda idle 1}
+    s4n   {pfet w 2 l 0.15 nf 1 d xn g en s vdda b vdda idle 1}
     nd    {nfet w 10 l 0.5 nf 1 each 1 d vss g vss s vss b vss}
     dp    {nfet w 10 l 0.5 nf 1 each 1 d s1 g s1 s s1 b s1}
     dn    {nfet w 10 l 0.5 nf 1 each 1 d s2 g s2 s s2 b s2}
-    rs1   {res w 2.85 l 26.8 a s1 b t}
-    rs2   {res w 2.85 l 26.8 a s2 b t}
-    rl1   {res w 2.85 l 26.8 a ln b vss}
-    rl2   {res w 2.85 l 26.8 a lp b vss}
+    rs1   {res w 2.85 l 29.5 a s1 b t}
+    rs2   {res w 2.85 l 29.5 a s2 b t}
+    rl1   {res w 2.85 l 29.5 a ln b vss}
+    rl2   {res w 2.85 l 29.5 a lp b vss}
+    rd    {res w 2.85 l 29.5 a vss b vss}
     r1p   {res w 0.35 l 11.1 a inp b ap}
     r1n   {res w 0.35 l 11.1 a inn b an}
     r2p   {res w 0.35 l 11.1 a bp b ap}
     r2n   {res w 0.35 l 11.1 a bn b an}
-    c1p   {mim area 2834 w 26 nx 2 ny 2 top ap bottom outp}
-    c1n   {mim area 2834 w 26 nx 2 ny 2 top an bottom outn}
+    c1p   {mim area 2650 w 26 nx 2 ny 2 top ap bottom outp}
+    c1n   {mim area 2650 w 26 nx 2 ny 2 top an bottom outn}
     c2p   {mim area 400 w 20 nx 1 ny 1 top bp bottom vss}
     c2n   {mim area 400 w 20 nx 1 ny 1 top bn bottom vss}
     cxp   {mim area 4976 w 20 nx 5 ny 2 top xp bottom vss}
@@ -59,10 +61,10 @@ set rows {
     {{ntap {m5 m6 m6 m5}}
      {ntap {m7 m8 m8 m7 s4p s4n}}
      {ntap {m3p m3n m3n m3p}}}
-    {{ptap {rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2}}
+    {{ptap {rd rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rd}}
      {ptap {nd m3 m3 nd}}
      {ptap {m2p m2n s1p s1n s3p s3n}}}
-    {{iso {m9}} {iso {m1p}} {iso {m10}} {iso {m1n}}}
+    {{iso {m1p}} {iso {m10}} {iso {m9}} {iso {m1n}}}
 }
 
 set ports {inp inn outp outn senp senn nb pb pc en en_b vdda vss}
@@ -81,6 +83,12 @@ set iso_gap 7.0
 set row_x 4.0
 set sensitive {inp inn ap an bp bn f1 f2 gp gn xp xn outp outn}
 set sensitive_pitch 3.0
+set rails {vdda vss}
+
+# sheet and via resistances from the kit's magic tech file (sky130A.tech, extract style ngspice):
+# ohm per square, and ohm per cut with the cut's border, size and spacing of the gds output style
+set sheet {m2 0.125 m4 0.047 m5 0.029}
+set cut {via2 {3.41 0.04 0.2 0.2} via3 {3.41 0.06 0.2 0.2} via4 {0.38 0.19 0.8 0.8}}
 
 proc i {um} { return [expr {int(round($um * 200.0))}] }
 proc um {internal} { return [expr {$internal / 200.0}] }
@@ -95,6 +103,14 @@ proc square {layer x y size} {
     set h [expr {[i $size] / 2}]
     box [expr {[i $x] - $h}] [expr {[i $y] - $h}] [expr {[i $x] + $h}] [expr {[i $y] + $h}]
     paint $layer
+}
+
+# cuts that magic writes into a via rectangle; one fewer a side, because the cuts sit on a grid
+proc cuts {via along} {
+    global cut
+    lassign [dict get $cut $via] ohm border size gap
+    set n [expr {int(floor(($along - 2 * $border + $gap) / ($size + $gap)))}]
+    return [expr {max(min($n, 1), $n - 1)}]
 }
 
 # via stacks; a stub starts on metal3 above a point of the given layer
@@ -206,7 +222,14 @@ proc slot_width {name} {
     switch [lindex [dict get $device $name] 0] {
         res {return 2.2}
         mim {return 0}
-        default {return [expr {3 * $stub_pitch}]}
+        default {
+            # a narrow device on a rail gets a wider slot, so that via columns fit between its stubs
+            set spec [lrange [dict get $device $name] 1 end]
+            if {[dict get $spec s] in {vdda vss} && [dict get $spec w] < 60} {
+                return [expr {6 * $stub_pitch}]
+            }
+            return [expr {3 * $stub_pitch}]
+        }
     }
 }
 
@@ -232,6 +255,7 @@ proc tap_ring {kind x1 y1 x2 y2} {
 set units {}
 set stubs {}
 set channels {}
+set row_tops {}
 set y 0.0
 set row_index -1
 set group_index -1
@@ -334,6 +358,9 @@ foreach row $rows {
     }
     lappend channels $tracks
     set y [expr {$track + $trunk_pitch + $channel_margin}]
+    # room above the vdda row's channel, so that its metal5 sheet is tall enough
+    if {$row_index == 2} {set y [expr {$y + 8.0}]}
+    lappend row_tops $y
     if {$row ne [lindex $rows end]} {
         # deep n-well keeps 4.5 um from other n-wells
         set kinds [lmap group [concat $row [lindex $rows [expr {$row_index + 1}]]] {lindex $group 0}]
@@ -381,7 +408,7 @@ proc stub {net x y} {
 
 # transistor: sources and drains on metal2 across the fingers, gates on metal1 across the contacts
 proc draw_mos {nets} {
-    global unit shapes ox oy stub_pitch
+    global unit shapes ox oy stub_pitch rails
     set stripes {}
     foreach r [shapes_of $shapes viali] {
         lassign $r x1 y1 x2 y2
@@ -412,6 +439,9 @@ proc draw_mos {nets} {
     }
 
     foreach terminal {s d} parity {0 1} {
+        if {[dict get $nets $terminal] in $rails && !$inner && !$dummy} {
+            rail_band $stripes $parity $ys1 $height $at($terminal) [list $at(g) $at(s) $at(d)]
+        }
         set y $level($terminal)
         set xs {}
         set index 0
@@ -467,6 +497,63 @@ proc draw_mos {nets} {
     }
 }
 
+# rail terminal: a metal2 band over the lower part of the fingers, under 3 um so that the wide-metal
+# spacing stays out, via1 along each finger, and
+# via2 and via3 columns up to the row's metal4 sheet, on the terminal's own stub and on every
+# finger clear of the unit's stubs
+proc rail_band {stripes parity ys1 height own stubs} {
+    global unit units rail_units
+    set y1 [expr {$ys1 + 0.05}]
+    set y2 [expr {$ys1 + max(min(0.6 * $height, 0.75 * $height - 0.4, 2.95), 0.8)}]
+    set xs {}
+    set index 0
+    foreach stripe $stripes {
+        if {$index % 2 == $parity} {lappend xs [lindex $stripe 0]}
+        incr index
+    }
+    set fed [list $own]
+    foreach x $xs {
+        set clear 1
+        foreach stub $stubs {
+            if {abs($x - $stub) < 0.85} {set clear 0}
+        }
+        if {$clear} {lappend fed $x}
+    }
+
+    foreach x $xs {
+        rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+    }
+    set n2 0
+    set n3 0
+    foreach x $fed {
+        rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.12}] [expr {$x + 0.14}] [expr {$y2 - 0.12}]
+        rect m3 [expr {$x - 0.25}] [expr {$y1 + 0.04}] [expr {$x + 0.25}] [expr {$y2 - 0.04}]
+        rect via3 [expr {$x - 0.16}] [expr {$y1 + 0.12}] [expr {$x + 0.16}] [expr {$y2 - 0.12}]
+        incr n2 [expr {[cuts via2 0.28] * [cuts via2 [expr {$y2 - $y1 - 0.24}]]}]
+        incr n3 [expr {[cuts via3 0.32] * [cuts via3 [expr {$y2 - $y1 - 0.24}]]}]
+    }
+    # the terminal's own stub meets the metal4 sheet along its length over the row
+    set top 0
+    foreach placed $units {
+        if {[dict get $placed row] == [dict get $unit row]} {set top [expr {max($top, [dict get $placed y] + [dict get $placed h] - 0.3)}]}
+    }
+    if {$top - $y2 > 0.6} {
+        rect via3 [expr {$own - 0.16}] $y2 [expr {$own + 0.16}] $top
+        incr n3 [expr {[cuts via3 0.32] * [cuts via3 [expr {$top - $y2}]]}]
+    }
+    set reach [concat $xs [list $own]]
+    rect m2 [expr {[tcl::mathfunc::min {*}$reach] - 0.3}] $y1 [expr {[tcl::mathfunc::max {*}$reach] + 0.3}] $y2
+    # the longest metal2 run from a finger to the nearest column
+    set run 0
+    foreach x $xs {
+        set nearest [tcl::mathfunc::min {*}[lmap f $fed {expr {abs($x - $f)}}]]
+        set run [expr {max($run, $nearest)}]
+    }
+    lappend rail_units [list [dict get $unit row] [dict get $unit name] [dict get $unit inst] \
+        [expr {[dict get $unit x] + [dict get $unit w]}] [dict get $unit w] $n2 $n3 $run [expr {$y2 - $y1}]]
+}
+
 # resistor heads, joined after every unit is read
 proc draw_res {nets} {
     global unit shapes ox oy heads
@@ -477,14 +564,14 @@ proc draw_res {nets} {
     }
     foreach terminal {a b} head [lsort -real -index 1 $contacts] side {bottom top} {
         lassign $head x y
-        dict lappend heads "[dict get $unit group] $side" [list [dict get $nets $terminal] $x $y [dict get $unit row]]
+        dict lappend heads "[dict get $unit group] $side" [list [dict get $nets $terminal] $x $y [dict get $unit row] [dict get $unit name]]
     }
 }
 
 # a head row with at most two nets gets a metal2 strap a net across the head and one stub a net;
 # otherwise each head has its own stub beside the strip
 proc join_heads {} {
-    global heads stubs reach reached
+    global heads stubs reach reached rails rail_units
     foreach key [dict keys $heads] {
         set list [dict get $heads $key]
         set nets [lsort -unique [lmap head $list {lindex $head 0}]]
@@ -532,6 +619,25 @@ proc join_heads {} {
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
             via_up m2 $x $y
             lappend stubs [list $row $net $x $y]
+
+            # rail heads: the strap grows upward, and each head gets via2 and via3 columns beside it,
+            # clear of the bottom stubs, up to the row's metal4 sheet
+            if {$net in $rails && [lindex $key 1] eq "top"} {
+                rect m2 [expr {min($x, [tcl::mathfunc::min {*}$xs]) - 0.25}] [expr {$y - 0.25}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 2.65}] [expr {$y + 1.3}]
+                foreach head $list {
+                    lassign $head name hx hy hrow device
+                    if {$name ne $net} continue
+                    set x1 [expr {$hx + 0.4}]
+                    set x2 [expr {$hx + 2.45}]
+                    rect via2 $x1 [expr {$y - 0.12}] $x2 [expr {$y + 1.15}]
+                    rect m3 [expr {$x1 - 0.1}] [expr {$y - 0.2}] [expr {$x2 + 0.1}] [expr {$y + 1.23}]
+                    rect via3 $x1 [expr {$y - 0.12}] $x2 [expr {$y + 1.15}]
+                    set n2 [expr {[cuts via2 [expr {$x2 - $x1}]] * [cuts via2 1.27]}]
+                    set n3 [expr {[cuts via3 [expr {$x2 - $x1}]] * [cuts via3 1.27]}]
+                    lappend rail_units [list $hrow $device head $x2 [expr {$x2 - $x1}] $n2 $n3 1.5 1.55]
+                }
+            }
 
             # a capacitor array right below rises straight to the strap instead of using the channels
             if {$below ne ""} {
@@ -600,6 +706,7 @@ proc draw_mim {nets} {
 
 set reach {}
 set reached {}
+set rail_units {}
 foreach unit $units {
     set shapes [read_cell [dict get $unit cell]]
     lassign [dict get $offset [dict get $unit inst]] ox oy
@@ -663,13 +770,96 @@ foreach net [lsort [dict keys $spine]] {
         rect m3 [expr {$spine_x - $stub_width / 2}] [expr {[tcl::mathfunc::min {*}$levels] - $stub_width / 2}] \
             [expr {$spine_x + $stub_width / 2}] [expr {[tcl::mathfunc::max {*}$levels] + $stub_width / 2}]
     }
-    if {$net in $ports} {
+    if {$net in $ports && $net ni $rails} {
         set track [lindex $levels 0]
         box [i [expr {$spine_x - 0.25}]] [i [expr {$track - 0.25}]] [i [expr {$spine_x + 0.25}]] [i [expr {$track + 0.25}]]
         label $net c metal4
         port make
     }
 }
+
+# rail sheets: metal4 over the devices of each rail row, joined by via4 to a metal5 sheet that
+# also covers the row's channels; the rails' pins are the sheets' left edges
+set rail_rows {}
+foreach entry $rail_units {dict lappend rail_rows [lindex $entry 0] $entry}
+set left [expr {$column_x - 1.5}]
+set right 0
+foreach placed $units {set right [expr {max($right, [dict get $placed x] + [dict get $placed w])}]}
+set right [expr {$right + 2.0}]
+set report {}
+foreach row [lsort -integer [dict keys $rail_rows]] {
+    set x1 1e9
+    set x2 -1e9
+    set y1 1e9
+    set y2 -1e9
+    foreach placed $units {
+        if {[dict get $placed row] != $row} continue
+        set x1 [expr {min($x1, [dict get $placed x])}]
+        set x2 [expr {max($x2, [dict get $placed x] + [dict get $placed w])}]
+        set y1 [expr {min($y1, [dict get $placed y])}]
+        set y2 [expr {max($y2, [dict get $placed y] + [dict get $placed h])}]
+    }
+    set net ""
+    foreach name [lmap entry [dict get $rail_rows $row] {lindex $entry 1}] {
+        set spec [lrange [dict get $device $name] 1 end]
+        foreach terminal {s d a b} {
+            if {[dict exists $spec $terminal] && [dict get $spec $terminal] in $rails} {set net [dict get $spec $terminal]}
+        }
+    }
+    # the metal5 sheet covers the row and its channel (vdda), or everything above (vss); it stays off
+    # the channel below, where bp and bn run
+    set below [expr {$y1 - 0.5}]
+    set above [expr {[lindex $row_tops $row] - 2.1}]
+    if {$net eq "vss"} {
+        set above [expr {[tcl::mathfunc::max {*}[dict values [lindex $channels end]]] + 1.0}]
+    }
+    rect m4 $x1 $y1 $x2 $y2
+    rect m5 $left $below $right $above
+    rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    box [i $left] [i $below] [i [expr {$left + 2.0}]] [i $above]
+    label $net c metal5
+    port make
+
+    # pin to each device: the sheets from the pin edge, via4 and metal4 over the unit, the unit's
+    # via3 and via2 columns, and the metal2 band to the farthest finger
+    set m4_height [expr {$y2 - $y1}]
+    set m5_height [expr {$above - $below}]
+    set far {}
+    set local {}
+    foreach entry [dict get $rail_rows $row] {
+        lassign $entry -> name inst end width n2 n3 run band
+        set n4 [expr {max(1, [cuts via4 $width] * [cuts via4 [expr {$m4_height - 0.2}]])}]
+        # over the row, the metal4 sheet carries current beside the metal5 one
+        set sheets [expr {[dict get $sheet m5] * ($x1 - $left) / $m5_height \
+            + ($end - $x1) / ($m5_height / [dict get $sheet m5] + $m4_height / [dict get $sheet m4])}]
+        # metal4 spreads at 45 degrees from the unit's columns to the via4 cuts above it
+        set own [expr {[lindex [dict get $cut via4] 0] / $n4 + [dict get $sheet m4] * $m4_height / 2.0 / ($width + $m4_height) \
+            + [lindex [dict get $cut via3] 0] / max($n3, 1) + [lindex [dict get $cut via2] 0] / max($n2, 1) \
+            + [dict get $sheet m2] * $run / $band}]
+        if {![dict exists $far $name] || $sheets > [dict get $far $name]} {dict set far $name $sheets}
+        dict set local $name [expr {([dict exists $local $name] ? [dict get $local $name] : 0.0) + 1.0 / $own}]
+    }
+    foreach name [dict keys $far] {
+        # idle switches and shorted dummies carry no current while the block runs
+        set spec [lrange [dict get $device $name] 1 end]
+        if {[dict exists $spec idle]} continue
+        set open 0
+        foreach terminal {s d a b} {
+            if {[dict exists $spec $terminal] && [dict get $spec $terminal] ni $rails} {set open 1}
+        }
+        if {!$open} continue
+        set ohm [expr {[dict get $far $name] + 1.0 / [dict get $local $name]}]
+        if {![dict exists $report $net] || $ohm > [lindex [dict get $report $net] 1]} {
+            dict set report $net [list $name $ohm]
+        }
+    }
+}
+set file [open rails.txt w]
+foreach net [lsort [dict keys $report]] {
+    lassign [dict get $report $net] name ohm
+    puts $file [format "%-5s worst device %-4s %.3f ohm from the pin" $net $name $ohm]
+}
+close $file
 
 select top cell
 writeall force
