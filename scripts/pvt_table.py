@@ -15,6 +15,10 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 DECIMALS = {"corner_3db": 2, "peaking": 3, "atten_100m": 1, "hd3": 2, "noise": 1, "stability_bq1": 1,
             "stability_bq2": 1}
 ACTIVE_TARGET_PCT = 2.0
+
+# rows run again at both ends of the input common-mode range, each in a run folder of its own
+COMMON_MODE_ROWS = ["corner_3db", "hd3"]
+COMMON_MODE_ENDS = ["0.9", "1.1"]
 BEGIN_MARKER = "# rows from here to the end line are written by make pvt: the points exempt by their measured RC product, then every miss"
 END_MARKER = "# end of the rows written by make pvt"
 
@@ -56,9 +60,21 @@ def load_rows(limits_path):
             raise GridError(f"row {name} of {limits_path} has neither min nor max")
         if "." not in str(spec.get("figure", "")):
             raise GridError(f"row {name} of {limits_path} has no figure BENCH.NAME")
-        rows.append(dict(name=name, figure=spec["figure"], min=spec.get("min"), max=spec.get("max"),
+        rows.append(dict(name=name, base=name, figure=spec["figure"], min=spec.get("min"), max=spec.get("max"),
                          unit=spec.get("unit", ""), about=spec.get("about", name)))
+    for name in COMMON_MODE_ROWS:
+        base = next(row for row in rows if row["name"] == name)
+        for vcm in COMMON_MODE_ENDS:
+            rows.append(dict(base, name=f"{name}_vcm_{vcm.replace('.', 'v')}", figure=f"{base['figure']}@vcm_{vcm}",
+                             about=f"{base['about']}, input common mode {vcm} V"))
     return rows
+
+
+def split_figure(figure):
+    """(bench, run folder suffix, printed name) of a figure such as hd3.hd3_dbc@vcm_0.9."""
+    figure, _, variant = figure.partition("@")
+    bench, name = figure.split(".", 1)
+    return bench, f"_{variant}" if variant else "", name
 
 
 def load_points(grid_path):
@@ -120,46 +136,46 @@ def read_run(run_folder, points, figures):
     """{point: {figure: value}} and the cells' netlist, or GridError naming every point and figure that is
     missing or failed."""
     spec = Path(run_folder) / "spec"
-    benches = sorted({figure.split(".")[0] for figure in figures})
+    runs = sorted({split_figure(figure)[:2] for figure in figures})
     values = {point["name"]: {} for point in points}
     netlists = set()
     problems = []
     for point in points:
-        for bench in benches:
-            folder = spec / bench / point["name"]
+        for bench, suffix in runs:
+            folder = spec / bench / (point["name"] + suffix)
             printed, failures, titles = bench_figures(folder)
             if printed is None:
-                problems.append(f"{point['name']}: no output of bench {bench} in {folder}")
+                problems.append(f"{point['name']}{suffix}: no output of bench {bench} in {folder}")
                 continue
             if failures:
-                problems.append(f"{point['name']}: bench {bench} failed ({failures[0]})")
+                problems.append(f"{point['name']}{suffix}: bench {bench} failed ({failures[0]})")
                 continue
             if not titles or not all(title_matches(point, title) for title in titles):
-                problems.append(f"{point['name']}: bench {bench} ran at another corner or names none in run.log")
+                problems.append(f"{point['name']}{suffix}: bench {bench} ran at another corner or names none in run.log")
                 continue
-            if bench == RC_FIGURE.split(".")[0]:
+            if bench == split_figure(RC_FIGURE)[0]:
                 cells = ()
             else:
                 cells = netlist(folder)
                 if not cells:
-                    problems.append(f"{point['name']}: bench {bench} left no cells.spice that names its cells")
+                    problems.append(f"{point['name']}{suffix}: bench {bench} left no cells.spice that names its cells")
                     continue
                 netlists.add(cells)
             for figure in figures:
-                if not figure.startswith(bench + "."):
+                if split_figure(figure)[:2] != (bench, suffix):
                     continue
-                name = figure.split(".", 1)[1]
+                name = split_figure(figure)[2]
                 texts = printed.get(name)
                 if not texts:
-                    problems.append(f"{point['name']}: bench {bench} printed no {name}")
+                    problems.append(f"{point['name']}{suffix}: bench {bench} printed no {name}")
                     continue
                 try:
                     numbers = {float(text) for text in texts}
                 except ValueError:
-                    problems.append(f"{point['name']}: {figure} = {texts[-1]} is not a number")
+                    problems.append(f"{point['name']}{suffix}: {figure} = {texts[-1]} is not a number")
                     continue
                 if len(numbers) > 1 or not all(math.isfinite(number) for number in numbers):
-                    problems.append(f"{point['name']}: {figure} reads {', '.join(texts)}")
+                    problems.append(f"{point['name']}{suffix}: {figure} reads {', '.join(texts)}")
                     continue
                 values[point["name"]][figure] = numbers.pop()
     if problems:
@@ -227,7 +243,7 @@ def misses(rows, values, exempt):
     found = []
     for row in rows:
         for name, figures in values.items():
-            if row["name"] == CORNER_ROW and name in exempt:
+            if row["base"] == CORNER_ROW and name in exempt:
                 continue
             if margin(row, figures[row["figure"]]) < 0:
                 found.append((row["name"], name, figures[row["figure"]]))
@@ -291,7 +307,7 @@ def miss_reason(row, found):
     worst_name, worst_value = found[0][1], found[0][2]
     others = ", ".join(name for _, name, _ in found[1:])
     points = f"{len(found)} grid point{'s' if len(found) > 1 else ''}"
-    if row["name"] == CORNER_ROW:
+    if row["base"] == CORNER_ROW:
         points += " that the RC product does not exempt"
     text = f"{row['name']} misses at {points}, worst {with_unit(row, worst_value)} at {worst_name}"
     if others:
@@ -348,7 +364,7 @@ def limit_text(row):
 
 
 def formatted(row, value):
-    return f"{value:.{DECIMALS.get(row['name'], 3)}f}"
+    return f"{value:.{DECIMALS.get(row['base'], 3)}f}"
 
 
 def with_unit(row, value):
@@ -380,7 +396,8 @@ def render(rows, points, values, cells, result, reference, run, circuit):
             "cap_mim_m3_1 together). VDDD sits at the other end of its range from VDDA. The reference point is "
             "tt at 1.8 V on both supplies, 27 C and typical passives. Every figure comes from one run of the "
             f"benches ac, hd3, noise, stability and rc without mismatch, with {describe_netlist(cells)}, on the "
-            f"circuit of commit {circuit}.", "",
+            f"circuit of commit {circuit}. The input common mode is 1.0 V, and ac and hd3 run again at "
+            f"{' V and '.join(COMMON_MODE_ENDS)} V, the ends of its range, whose rows carry the suffix _vcm.", "",
             "The RC product of a point is the rc bench's product of one biquad2 R1 strip "
             "(res_high_po, 0.35 x 11.1 um) and one biquad1 C1 unit (cap_mim_m3_1, 40 x 44.22 um) at that point, "
             "over the same product at the reference point.", ""]

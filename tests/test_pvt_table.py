@@ -32,18 +32,31 @@ def title(point):
     return line
 
 
+def runs(bench):
+    """Run folder suffixes of a bench, and the values.toml key suffix that can give a figure its own value."""
+    yield "", ""
+    if bench in ("ac", "hd3"):
+        for vcm in pvt_table.COMMON_MODE_ENDS:
+            yield f"_vcm_{vcm}", f"@{vcm}"
+
+
 def write_run(folder, points, values):
     for point in points:
         for bench, names in BENCHES.items():
-            run = folder / "spec" / bench / point["name"]
-            run.mkdir(parents=True)
-            (run / "cells.spice").write_text(CELLS if bench != "rc" else "* The cells of bench rc\n")
-            lines = [f"{name} = {values[point['name']][name]!r}" for name in names]
-            if bench == "hd3":
-                (run / "run.log").write_text(title(point) + "\ngain_4m = 1.25\n")
-                (run / "post.log").write_text("\n".join(lines) + "\n")
-            else:
-                (run / "run.log").write_text("\n".join([title(point), *lines]) + "\n")
+            for suffix, key in runs(bench):
+                run = folder / "spec" / bench / (point["name"] + suffix)
+                write_bench(run, point, bench, names, values[point["name"]], key)
+
+
+def write_bench(run, point, bench, names, figures, key):
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(CELLS if bench != "rc" else "* The cells of bench rc\n")
+    lines = [f"{name} = {figures.get(name + key, figures[name])!r}" for name in names]
+    if bench == "hd3":
+        (run / "run.log").write_text(title(point) + "\ngain_4m = 1.25\n")
+        (run / "post.log").write_text("\n".join(lines) + "\n")
+    else:
+        (run / "run.log").write_text("\n".join([title(point), *lines]) + "\n")
 
 
 @pytest.fixture
@@ -81,13 +94,26 @@ def test_known_answer(case):
         "noise": "sf_1v62_27_typ",
         "stability_bq1": "ss_1v62_27_typ",
         "stability_bq2": "sf_1v62_27_typ",
+        "corner_3db_vcm_0v9": "ss_1v98_125_low",
+        "corner_3db_vcm_1v1": "ss_1v98_125_low",
+        "hd3_vcm_0v9": "ff_1v62_m40_high",
+        "hd3_vcm_1v1": "tt_1v62_27_typ",
     }
     assert result["worst_held"] == "tt_1v98_125_low"
+    assert values["tt_1v62_27_typ"]["hd3.hd3_dbc@vcm_1.1"] == -38.5
+    assert values["tt_1v62_27_typ"]["ac.f3db_mhz@vcm_0.9"] == 23.5
     assert sorted(result["misses"]) == sorted([
         ("corner_3db", "tt_1v62_m40_high", 19.9),
         ("corner_3db", "tt_1v98_125_low", 31.2),
         ("peaking", "ss_1v98_125_low", 1.2),
         ("hd3", "ff_1v62_m40_high", -39.5),
+        ("corner_3db_vcm_0v9", "tt_1v62_m40_high", 19.9),
+        ("corner_3db_vcm_0v9", "tt_1v98_125_low", 31.2),
+        ("corner_3db_vcm_1v1", "tt_1v62_m40_high", 19.9),
+        ("corner_3db_vcm_1v1", "tt_1v98_125_low", 31.2),
+        ("hd3_vcm_0v9", "ff_1v62_m40_high", -39.5),
+        ("hd3_vcm_1v1", "ff_1v62_m40_high", -39.5),
+        ("hd3_vcm_1v1", "tt_1v62_27_typ", -38.5),
     ])
 
 
@@ -281,7 +307,10 @@ def test_pending_rows_of_misses(case):
     block = pvt_table.pending_block(points, values, result, "ac.f3db_mhz", rows)
     missed = {line.split()[0]: line for line in block if line.startswith("pvt_miss_")}
 
-    assert list(missed) == ["pvt_miss_corner_3db", "pvt_miss_peaking", "pvt_miss_hd3"]
+    assert list(missed) == ["pvt_miss_corner_3db", "pvt_miss_peaking", "pvt_miss_hd3", "pvt_miss_corner_3db_vcm_0v9",
+                            "pvt_miss_corner_3db_vcm_1v1", "pvt_miss_hd3_vcm_0v9", "pvt_miss_hd3_vcm_1v1"]
+    assert "worst -39.50 dBc at ff_1v62_m40_high, and at tt_1v62_27_typ" not in missed["pvt_miss_hd3_vcm_1v1"]
+    assert "worst -38.50 dBc at tt_1v62_27_typ, and at ff_1v62_m40_high" in missed["pvt_miss_hd3_vcm_1v1"]
     assert "2 grid points that the RC product does not exempt" in missed["pvt_miss_corner_3db"]
     assert "worst 31.20 MHz at tt_1v98_125_low, and at tt_1v62_m40_high" in missed["pvt_miss_corner_3db"]
     assert "worst 1.200 dB at ss_1v98_125_low" in missed["pvt_miss_peaking"]
@@ -298,3 +327,15 @@ def test_miss_reason_worst_in_both_orders():
     stability = row("stability_bq1")
     low = [("stability_bq1", "a_point", 44.0), ("stability_bq1", "b_point", 30.0)]
     assert "worst 30" in pvt_table.miss_reason(stability, low) and "at b_point, and at a_point" in pvt_table.miss_reason(stability, low[::-1])
+
+
+def test_common_mode_run_missing(case):
+    folder, points = case
+    shutil.rmtree(folder / "run/spec/hd3/sf_1v62_27_typ_vcm_1.1")
+    with pytest.raises(GridError, match="sf_1v62_27_typ_vcm_1.1: no output of bench hd3"):
+        run_case(folder, points)
+
+
+def test_split_figure():
+    assert pvt_table.split_figure("hd3.hd3_dbc@vcm_0.9") == ("hd3", "_vcm_0.9", "hd3_dbc")
+    assert pvt_table.split_figure("ac.f3db_mhz") == ("ac", "", "f3db_mhz")

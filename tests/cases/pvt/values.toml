@@ -10,7 +10,10 @@ vn_uvrms = 420.0
 pm_bq1_deg = 57.0
 pm_bq2_deg = 72.0
 
+# hd3 misses at the upper end of the common-mode range alone, the corner holds at both ends
 [tt_1v62_27_typ]
+"hd3_dbc@1.1" = -38.5
+"f3db_mhz@0.9" = 23.5
 rc_ns = 40.0
 f3db_mhz = 24.0
 peaking_db = 0.0
