@@ -18,12 +18,12 @@ xr2n_2 an bn vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 xr2n_3 an bn vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 xr2n_4 an bn vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 
-* c1 3.56 pf from the follower output and c2 2.49 pf to ground, solved with the input pole for a real
+* c1 3.55 pf from the follower output and c2 2.42 pf to ground, solved with the input pole for a real
 * pole and a pair of q 0.618 at 24.8 mhz, with the measured gain, output impedance and load of the follower
-xc1p ap c1p sky130_fd_pr__cap_mim_m3_1 w=40 l=44.22
-xc1n an c1n sky130_fd_pr__cap_mim_m3_1 w=40 l=44.22
-xc2p bp c2p sky130_fd_pr__cap_mim_m3_1 w=20 l=61.75
-xc2n bn c2n sky130_fd_pr__cap_mim_m3_1 w=20 l=61.75
+xc1p ap c1p sky130_fd_pr__cap_mim_m3_1 w=40 l=44.09
+xc1n an c1n sky130_fd_pr__cap_mim_m3_1 w=40 l=44.09
+xc2p bp c2p sky130_fd_pr__cap_mim_m3_1 w=20 l=59.84
+xc2n bn c2n sky130_fd_pr__cap_mim_m3_1 w=20 l=59.84
 
 * c1 and c2 open in mode 2; c1's switch is a pmos, which has out1's 1.4 v or more of drive
 xs1p c1p flat outp vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=34.8 as=29 pd=243.48 ps=202.9
@@ -39,4 +39,10 @@ cwap ap vss 20f
 cwan an vss 20f
 cwbp bp vss 20f
 cwbn bn vss 20f
+
+* mim fringe and wiring, 0.48 ff per um of perimeter
+cfap ap vss 81f
+cfan an vss 81f
+cfbp bp vss 77f
+cfbn bn vss 77f
 .ends biquad1

@@ -34,4 +34,8 @@ cwsp senp vss 150f
 cwsn senn vss 150f
 cwxp xp vss 10f
 cwxn xn vss 10f
+
+* mim fringe and wiring, 0.48 ff per um of perimeter
+cfxp xp vss 67f
+cfxn xn vss 67f
 .ends ssf_p

@@ -16,6 +16,7 @@ Q1 = 0.618
 # mim capacitor at tt: area and edge terms of cap_mim_m3_1
 MIM_AREA = 2.0e-15
 MIM_EDGE = 0.15e-15
+WIDTHS = (20, 40, 20)
 
 
 def ideal(freq):
@@ -32,10 +33,11 @@ def network(freq, caps, fixed, active):
     omega = 2j * math.pi * freq
     source, r1, r2 = fixed["r0"], fixed["r1"], fixed["r2"]
     switch = fixed["ron"]
-    y0 = 1 / (switch + 1 / (omega * c0)) + omega * fixed["cpole"]
+    fringe = [fixed["fringe"] * mim_perimeter(value, width) for value, width in zip(caps, WIDTHS)]
+    y0 = 1 / (switch + 1 / (omega * c0)) + omega * (fixed["cpole"] + fringe[0])
     y1 = 1 / (switch + 1 / (omega * c1))
-    y2 = 1 / (switch + 1 / (omega * c2)) + omega * fixed["cb"] + active["yin"]
-    ya = omega * fixed["ca"]
+    y2 = 1 / (switch + 1 / (omega * c2)) + omega * (fixed["cb"] + fringe[2]) + active["yin"]
+    ya = omega * (fixed["ca"] + fringe[1])
     gain, zout = active["k"], active["zout"]
     result = np.empty(len(freq), complex)
     for index in range(len(freq)):
@@ -124,6 +126,10 @@ def mim_length(capacitance, width):
     return (capacitance - 2 * MIM_EDGE * width) / (MIM_AREA * width + 2 * MIM_EDGE)
 
 
+def mim_perimeter(capacitance, width):
+    return 2 * (width + mim_length(capacitance, width))
+
+
 def main(argv=None):
     options = argparse.ArgumentParser(description="Capacitors of the input pole and biquad1 from the ideal sections.")
     options.add_argument("folder", type=Path, help="run folder of the biquad1_active bench")
@@ -134,6 +140,8 @@ def main(argv=None):
     options.add_argument("--cpole", type=float, default=60e-15, help="pole node parasitics, F")
     options.add_argument("--ca", type=float, default=40e-15)
     options.add_argument("--cb", type=float, default=40e-15)
+    options.add_argument("--fringe", type=float, default=0.48e-15,
+                         help="wiring and fringe on each capacitor's top plate, F per um of perimeter")
     options.add_argument("--drawn", type=float, nargs=3, metavar=("C0", "C1", "C2"),
                          help="capacitors in place, pF, to correct from the block bench's reading")
     options.add_argument("--read", type=float, nargs=3, metavar=("FP", "F0", "Q"),
@@ -149,7 +157,7 @@ def main(argv=None):
         active = {"k": column(gains, "kre") + 1j * column(gains, "kim"),
                   "yin": column(gains, "yre") + 1j * column(gains, "yim"),
                   "zout": column(impedances, "zre") + 1j * column(impedances, "zim")}
-        fixed = {name: getattr(arguments, name) for name in ("r0", "r1", "r2", "ron", "cpole", "ca", "cb")}
+        fixed = {name: getattr(arguments, name) for name in ("r0", "r1", "r2", "ron", "cpole", "ca", "cb", "fringe")}
         start = ideal_caps(fixed, active["k"][0].real)
         caps, worst = solve(fixed, active, freq, start)
     except MeasureError as error:
@@ -161,12 +169,12 @@ def main(argv=None):
     print("closest response: " + ", ".join(f"{name} = {value * 1e12:.4f} pF" for name, value in zip(("c0", "c1", "c2"), caps)))
     caps, worst = solve_sections(fixed, active, freq, start)
     print(f"sections fitted as on the block bench, worst error {100 * worst:.2f}%:")
-    for name, value, width in zip(("c0", "c1", "c2"), caps, (20, 40, 20)):
+    for name, value, width in zip(("c0", "c1", "c2"), caps, WIDTHS):
         print(f"{name} = {value * 1e12:.4f} pF, {width} x {mim_length(value, width):.2f} um")
     if arguments.drawn:
         caps = correct(fixed, active, freq, np.array(arguments.drawn) * 1e-12, arguments.read)
         print("corrected from the block bench:")
-        for name, value, width in zip(("c0", "c1", "c2"), caps, (20, 40, 20)):
+        for name, value, width in zip(("c0", "c1", "c2"), caps, WIDTHS):
             print(f"{name} = {value * 1e12:.4f} pF, {width} x {mim_length(value, width):.2f} um")
     if worst > 0.01:
         print("solve_biquad1.py: the fitted sections miss the ideal ones by over 1%", file=sys.stderr)
