@@ -1,7 +1,7 @@
 * first sallen-key section, q 0.618, loaded by the input pole
 .subckt biquad1 inp inn outp outn senp senn nb en en_b flat flat_b vdda vss
-* r1 = 2k and r2 = 4k, each four parallel strips. r2 at twice r1 lowers the corner's sensitivity to
-* the follower's gain from 1.9 to 1.2 (percent per percent)
+* r1 = 2k and r2 = 6k, each four parallel strips. r2 at three times r1 lowers the section's sensitivity
+* to the follower's gain from 1.9% to 1.0% per percent
 xr1p_1 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 xr1p_2 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 xr1p_3 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
@@ -10,21 +10,21 @@ xr1n_1 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 xr1n_2 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 xr1n_3 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
 xr1n_4 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr2p_1 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=15.10
-xr2p_2 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=15.10
-xr2p_3 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=15.10
-xr2p_4 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=15.10
-xr2n_1 an bn vss sky130_fd_pr__res_high_po w=0.35 l=15.10
-xr2n_2 an bn vss sky130_fd_pr__res_high_po w=0.35 l=15.10
-xr2n_3 an bn vss sky130_fd_pr__res_high_po w=0.35 l=15.10
-xr2n_4 an bn vss sky130_fd_pr__res_high_po w=0.35 l=15.10
+xr2p_1 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=23.13
+xr2p_2 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=23.13
+xr2p_3 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=23.13
+xr2p_4 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=23.13
+xr2n_1 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
+xr2n_2 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
+xr2n_3 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
+xr2n_4 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
 
-* c1 2.35 pf from the follower output and c2 1.52 pf to ground, solved with the input pole for a real
+* c1 1.90 pf from the follower output and c2 1.07 pf to ground, solved with the input pole for a real
 * pole and a pair of q 0.618 at 24.8 mhz, with the measured gain, output impedance and load of the follower
-xc1p ap c1p sky130_fd_pr__cap_mim_m3_1 w=40 l=29.11
-xc1n an c1n sky130_fd_pr__cap_mim_m3_1 w=40 l=29.11
-xc2p bp c2p sky130_fd_pr__cap_mim_m3_1 w=20 l=37.51
-xc2n bn c2n sky130_fd_pr__cap_mim_m3_1 w=20 l=37.51
+xc1p ap c1p sky130_fd_pr__cap_mim_m3_1 w=40 l=23.52
+xc1n an c1n sky130_fd_pr__cap_mim_m3_1 w=40 l=23.52
+xc2p bp c2p sky130_fd_pr__cap_mim_m3_1 w=20 l=26.42
+xc2n bn c2n sky130_fd_pr__cap_mim_m3_1 w=20 l=26.42
 
 * c1 and c2 open in mode 2; c1's switch is a pmos, which has out1's 1.4 v or more of drive
 xs1p c1p flat outp vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=34.8 as=29 pd=243.48 ps=202.9
@@ -42,8 +42,8 @@ cwbp bp vss 20f
 cwbn bn vss 20f
 
 * mim fringe and wiring, 0.48 ff per um of perimeter
-cfap ap vss 66f
-cfan an vss 66f
-cfbp bp vss 55f
-cfbn bn vss 55f
+cfap ap vss 61f
+cfan an vss 61f
+cfbp bp vss 45f
+cfbn bn vss 45f
 .ends biquad1

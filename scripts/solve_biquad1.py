@@ -135,7 +135,7 @@ def main(argv=None):
     options.add_argument("folder", type=Path, help="run folder of the biquad1_active bench")
     options.add_argument("--r0", type=float, default=2000, help="source plus r0, ohm")
     options.add_argument("--r1", type=float, default=2000)
-    options.add_argument("--r2", type=float, default=4000)
+    options.add_argument("--r2", type=float, default=6000)
     options.add_argument("--ron", type=float, default=16, help="capacitor switch, ohm")
     options.add_argument("--cpole", type=float, default=60e-15, help="pole node parasitics, F")
     options.add_argument("--ca", type=float, default=40e-15)
