@@ -17,8 +17,8 @@ xm2n outn gn vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.15 nf=4 ad=6.67 as=6.67 pd
 * loop switch: off, it parks m2's gate at vss and m1's drain at vdda, so m1's drain junction never
 * forward-biases into its p-well when the test switch drives the pins in mode 1. m1's drain sits near
 * 0.7 v, so an nmos alone passes it, and a pmos there would leak 6 ua in power-down at ff 125 c
-xs1p xp en gp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
-xs1n xn en gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
+xs1p xp en gp gp sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=22.32 ps=22.32
+xs1n xn en gn gn sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=22.32 ps=22.32
 xs3p gp en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3n gn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs4p xp en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

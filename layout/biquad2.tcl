@@ -23,8 +23,8 @@ set device {
     m3n   {pfet w 192 l 0.5 nf 24 d xn g pb s vdda b vdda}
     m2p   {nfet w 23 l 0.15 nf 4 d outp g hp s vss b vss}
     m2n   {nfet w 23 l 0.15 nf 4 d outn g hn s vss b vss}
-    s1p   {nfet w 20 l 0.15 nf 2 d xp g en s hp b vss}
-    s1n   {nfet w 20 l 0.15 nf 2 d xn g en s hn b vss}
+    s1p   {nfet w 20 l 0.15 nf 8 d xp g en s hp b hp}
+    s1n   {nfet w 20 l 0.15 nf 8 d xn g en s hn b hn}
     s3p   {nfet w 2 l 0.15 nf 1 d hp g en_b s vss b vss idle 1}
     s3n   {nfet w 2 l 0.15 nf 1 d hn g en_b s vss b vss idle 1}
     s4p   {pfet w 2 l 0.15 nf 1 d xp g en s vdda b vdda idle 1}
@@ -63,7 +63,7 @@ set rows {
      {ntap {m3p m3n m3n m3p}}}
     {{ptap {rd rs1 rl1 rs2 rl2 rs1 rl1 rs2 rl2 rs1 rl1 rs2 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rl1 rs1 rl2 rs2 rd}}
      {ptap {nd m3 m3 nd}}
-     {ptap {m2p m2n s1p s1n s3p s3n}}}
+     {ptap {m2p m2n s3p s3n}} {iso {s1p}} {iso {s1n}}}
     {{iso {m1p}} {iso {m10}} {iso {m9}} {iso {m1n}}}
 }
 
