@@ -17,8 +17,9 @@ xm2n outn gn vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.15 nf=4 ad=6.67 as=6.67 pd
 * loop switch: off, it parks m2's gate at vss and m1's drain at vdda, so m1's drain junction never
 * forward-biases into its p-well when the test switch drives the pins in mode 1. m1's drain sits near
 * 0.7 v, so an nmos alone passes it, and a pmos there would leak 6 ua in power-down at ff 125 c.
-* the nmos sits in its own p-well on m2's gate, because with its body on vss it read 28 to 37 kohm at
-* 1.62 v and -40 c with slow pmos, which cost the loop its margin and raised biquad2's q by 20%. off, its well follows m2's gate to vss, under the drain at vdda
+* its p-well is tied to m2's gate, since with the body on vss it read 28 to 37 kohm at 1.62 v, -40 c
+* and slow pmos, which took the loop's margin and raised q by 20%. off, the well sits at vss under a
+* drain at vdda. eight fingers give the drawn stubs of its three nets their spacing
 xs1p xp en gp gp sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=22.32 ps=22.32
 xs1n xn en gn gn sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=22.32 ps=22.32
 xs3p gp en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
