@@ -14,18 +14,20 @@ xm2p outp gp vdda vdda sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=40 ad=278.4 as=27
 xm2n outn gn vdda vdda sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=40 ad=278.4 as=278.4 pd=971.6 ps=971.6
 
 * loop switch: off, it parks m2's gate at vdda. m1's drain floats in power-down, because a tie there
-* lets m2 and m1 leak 3.6 ua each at ff 125 c
-xs1p xp en gp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
-xs2p xp en_b gp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
-xs1n xn en gn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
-xs2n xn en_b gn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
+* lets m2 and m1 leak 3.6 ua each at ff 125 c. m1's drain sits between 0.6 and 1.1 v, where at ss and
+* 1.62 v near 27 c both halves run below threshold, so they are five times the width a closed loop
+* needs: at 20/40 um the gate was 2.2 kohm and its pole took 20 degrees from the loop
+xs1p xp en gp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=102.9 ps=102.9
+xs2p xp en_b gp vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=205.8 ps=205.8
+xs1n xn en gn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=102.9 ps=102.9
+xs2n xn en_b gn vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=205.8 ps=205.8
 xs3p gp en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3n gn en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 2 pf dominant pole on m1's drain for 55 degrees at ss -40 c; returned to vdda, the rail of m2
-* whose gate it holds, so that supply ripple does not land across m2
-xcxp xp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
-xcxn xn vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
+* 2 pf dominant pole on m2's gate, past the switch, so that the switch resistance meets only the
+* small capacitance of m1's drain; returned to vdda so that supply ripple does not land across m2
+xcxp gp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
+xcxn gn vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=49.6
 
 * wire loads; m1's n-well to substrate junction sits on the sense node
 cwp outp vss 30f
@@ -36,6 +38,6 @@ cwxp xp vss 10f
 cwxn xn vss 10f
 
 * mim fringe and wiring, 0.48 ff per um of perimeter
-cfxp xp vss 67f
-cfxn xn vss 67f
+cfxp gp vss 67f
+cfxn gn vss 67f
 .ends ssf_p
