@@ -19,12 +19,12 @@ xr2n_2 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
 xr2n_3 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
 xr2n_4 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
 
-* c1 1.90 pf from the follower output and c2 1.07 pf to ground, solved with the input pole for a real
+* c1 1.64 pf from the follower output and c2 1.12 pf to ground, solved with the input pole for a real
 * pole and a pair of q 0.618 at 24.8 mhz, with the measured gain, output impedance and load of the follower
-xc1p ap c1p sky130_fd_pr__cap_mim_m3_1 w=40 l=23.52
-xc1n an c1n sky130_fd_pr__cap_mim_m3_1 w=40 l=23.52
-xc2p bp c2p sky130_fd_pr__cap_mim_m3_1 w=20 l=26.42
-xc2n bn c2n sky130_fd_pr__cap_mim_m3_1 w=20 l=26.42
+xc1p ap c1p sky130_fd_pr__cap_mim_m3_1 w=40 l=20.32
+xc1n an c1n sky130_fd_pr__cap_mim_m3_1 w=40 l=20.32
+xc2p bp c2p sky130_fd_pr__cap_mim_m3_1 w=20 l=27.65
+xc2n bn c2n sky130_fd_pr__cap_mim_m3_1 w=20 l=27.65
 
 * c1 and c2 open in mode 2; c1's switch is a pmos, which has out1's 1.4 v or more of drive
 xs1p c1p flat outp vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=34.8 as=29 pd=243.48 ps=202.9
@@ -42,8 +42,8 @@ cwbp bp vss 20f
 cwbn bn vss 20f
 
 * mim fringe and wiring, 0.48 ff per um of perimeter
-cfap ap vss 61f
-cfan an vss 61f
-cfbp bp vss 45f
-cfbn bn vss 45f
+cfap ap vss 58f
+cfan an vss 58f
+cfbp bp vss 46f
+cfbn bn vss 46f
 .ends biquad1

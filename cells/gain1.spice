@@ -24,11 +24,6 @@ xrs2_5 s2 tail vss sky130_fd_pr__res_high_po w=3 l=39.34
 xrs2_6 s2 tail vss sky130_fd_pr__res_high_po w=3 l=39.34
 xrs2_7 s2 tail vss sky130_fd_pr__res_high_po w=3 l=39.34
 
-* lead across each degeneration: its zero near 80 mhz cancels the lag of gain1's output node and
-* ssf_p (10 degrees at 25 mhz), which the passives of the section cannot absorb
-xcs1 s1 tail sky130_fd_pr__cap_mim_m3_1 w=40 l=37
-xcs2 s2 tail sky130_fd_pr__cap_mim_m3_1 w=40 l=37
-
 * wide minimum-length loads near weak inversion: longer pfet_01v8 has a far higher threshold.
 * rl drops 0.16 v so that out1 leaves the follower's feedback device in saturation
 xm5 dn dn vdda vdda sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=30 ad=174 as=174 pd=608.7 ps=608.7

@@ -11,9 +11,9 @@ xr0n_2 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
 xr0n_3 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
 xr0n_4 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
 
-* 1.69 pf, solved with biquad1 for the ideal sections (scripts/solve_biquad1.py)
-xc0p outp cp sky130_fd_pr__cap_mim_m3_1 w=20 l=41.70
-xc0n outn cn sky130_fd_pr__cap_mim_m3_1 w=20 l=41.70
+* 0.77 pf, solved with biquad1 for the ideal sections (scripts/solve_biquad1.py)
+xc0p outp cp sky130_fd_pr__cap_mim_m3_1 w=20 l=18.99
+xc0n outn cn sky130_fd_pr__cap_mim_m3_1 w=20 l=18.99
 
 * c0 opens in mode 2 (flat_b low)
 xs0p cp flat_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=40.58 ps=61.74
@@ -24,6 +24,6 @@ cwp outp vss 30f
 cwn outn vss 30f
 
 * mim fringe and wiring, 0.48 ff per um of perimeter
-cfp outp vss 59f
-cfn outn vss 59f
+cfp outp vss 37f
+cfn outn vss 37f
 .ends pole
