@@ -14,9 +14,9 @@ xm2p outp gp vdda vdda sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=40 ad=278.4 as=27
 xm2n outn gn vdda vdda sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=40 ad=278.4 as=278.4 pd=971.6 ps=971.6
 
 * loop switch: off, it parks m2's gate at vdda. m1's drain floats in power-down, because a tie there
-* lets m2 and m1 leak 3.6 ua each at ff 125 c. m1's drain sits between 0.6 and 1.1 v, where at ss and
-* 1.62 v near 27 c both halves run below threshold, so they are five times the width a closed loop
-* needs: at 20/40 um the gate was 2.2 kohm and its pole took 20 degrees from the loop
+* lets m2 and m1 leak 3.6 ua each at ff 125 c. m1's drain sits between 0.6 and 1.1 v, and near 0.83 v
+* (ss, 1.62 v, 27 c) both halves run below threshold. at 20 and 40 um the switch read 2.2 kohm there,
+* so both halves are five times wider
 xs1p xp en gp vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=102.9 ps=102.9
 xs2p xp en_b gp vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=205.8 ps=205.8
 xs1n xn en gn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=102.9 ps=102.9
