@@ -1,7 +1,7 @@
 hueline passives at the corner: one res_high_po strip and one mim unit
-.param rw=0.35 rl=11.1 cw=40 cl=44.22
+.param rw=0.35 rl=10.52 cw=40 cl=44.22
 
-* biquad2's r1 strip and biquad1's c1 unit, held near the signal common mode
+* biquad2's r1 strip and a 40 um mim unit, held near the signal common mode
 vmid mid 0 dc {vdd / 2}
 vr top mid dc 0.1
 xr top mid 0 sky130_fd_pr__res_high_po w={rw} l={rl}

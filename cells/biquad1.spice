@@ -1,23 +1,23 @@
 * first sallen-key section, q 0.618, loaded by the input pole
 .subckt biquad1 inp inn outp outn senp senn nb en en_b flat flat_b vdda vss
-* r1 = 2k and r2 = 6k, each four parallel strips. r2 at three times r1 lowers the section's sensitivity
+* r1 = 1.9k and r2 = 5.7k, each four parallel strips. r2 at three times r1 lowers the section's sensitivity
 * to the follower's gain from 1.9% to 1.0% per percent
-xr1p_1 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr1p_2 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr1p_3 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr1p_4 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr1n_1 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr1n_2 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr1n_3 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr1n_4 inn an vss sky130_fd_pr__res_high_po w=0.35 l=7.065
-xr2p_1 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=23.13
-xr2p_2 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=23.13
-xr2p_3 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=23.13
-xr2p_4 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=23.13
-xr2n_1 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
-xr2n_2 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
-xr2n_3 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
-xr2n_4 an bn vss sky130_fd_pr__res_high_po w=0.35 l=23.13
+xr1p_1 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=6.691
+xr1p_2 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=6.691
+xr1p_3 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=6.691
+xr1p_4 inp ap vss sky130_fd_pr__res_high_po w=0.35 l=6.691
+xr1n_1 inn an vss sky130_fd_pr__res_high_po w=0.35 l=6.691
+xr1n_2 inn an vss sky130_fd_pr__res_high_po w=0.35 l=6.691
+xr1n_3 inn an vss sky130_fd_pr__res_high_po w=0.35 l=6.691
+xr1n_4 inn an vss sky130_fd_pr__res_high_po w=0.35 l=6.691
+xr2p_1 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=21.97
+xr2p_2 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=21.97
+xr2p_3 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=21.97
+xr2p_4 ap bp vss sky130_fd_pr__res_high_po w=0.35 l=21.97
+xr2n_1 an bn vss sky130_fd_pr__res_high_po w=0.35 l=21.97
+xr2n_2 an bn vss sky130_fd_pr__res_high_po w=0.35 l=21.97
+xr2n_3 an bn vss sky130_fd_pr__res_high_po w=0.35 l=21.97
+xr2n_4 an bn vss sky130_fd_pr__res_high_po w=0.35 l=21.97
 
 * c1 1.64 pf from the follower output and c2 1.12 pf to ground, solved with the input pole for a real
 * pole and a pair of q 0.618 at 24.8 mhz, with the measured gain, output impedance and load of the follower

@@ -1,15 +1,15 @@
 * input pole of hueline
 .subckt pole inp inn outp outn flat_b vss
-* 1.8k with the 200 ohm source gives r0 = 2k; four parallel 7.2k strips, since a single short strip
+* 1.7k with the 200 ohm source gives r0 = 1.9k; four parallel 6.8k strips, since a single short strip
 * mismatches by 4.7% (sigma)
-xr0p_1 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=6.264
-xr0p_2 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=6.264
-xr0p_3 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=6.264
-xr0p_4 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=6.264
-xr0n_1 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
-xr0n_2 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
-xr0n_3 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
-xr0n_4 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=6.264
+xr0p_1 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=5.886
+xr0p_2 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=5.886
+xr0p_3 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=5.886
+xr0p_4 inp outp vss sky130_fd_pr__res_high_po w=0.35 l=5.886
+xr0n_1 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=5.886
+xr0n_2 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=5.886
+xr0n_3 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=5.886
+xr0n_4 inn outn vss sky130_fd_pr__res_high_po w=0.35 l=5.886
 
 * 0.77 pf, solved with biquad1 for the ideal sections (scripts/solve_biquad1.py)
 xc0p outp cp sky130_fd_pr__cap_mim_m3_1 w=20 l=18.99

@@ -37,10 +37,10 @@ set device {
     rl1   {res w 2.85 l 29.5 a ln b vss}
     rl2   {res w 2.85 l 29.5 a lp b vss}
     rd    {res w 2.85 l 29.5 a vss b vss}
-    r1p   {res w 0.35 l 11.1 a inp b ap}
-    r1n   {res w 0.35 l 11.1 a inn b an}
-    r2p   {res w 0.35 l 11.1 a bp b ap}
-    r2n   {res w 0.35 l 11.1 a bn b an}
+    r1p   {res w 0.35 l 10.52 a inp b ap}
+    r1n   {res w 0.35 l 10.52 a inn b an}
+    r2p   {res w 0.35 l 10.52 a bp b ap}
+    r2n   {res w 0.35 l 10.52 a bn b an}
     c1p   {mim area 2650 w 26 nx 2 ny 2 top ap bottom outp}
     c1n   {mim area 2650 w 26 nx 2 ny 2 top an bottom outn}
     c2p   {mim area 400 w 20 nx 1 ny 1 top bp bottom vss}

@@ -399,7 +399,7 @@ def render(rows, points, values, cells, result, reference, run, circuit):
             f"circuit of commit {circuit}. The input common mode is 1.0 V, and ac and hd3 run again at "
             f"{' V and '.join(COMMON_MODE_ENDS)} V, the ends of its range, whose rows carry the suffix _vcm.", "",
             "The RC product of a point is the rc bench's product of one biquad2 R1 strip "
-            "(res_high_po, 0.35 x 11.1 um) and one biquad1 C1 unit (cap_mim_m3_1, 40 x 44.22 um) at that point, "
+            "(res_high_po, 0.35 x 10.52 um) and one 40 x 44.22 um cap_mim_m3_1 unit at that point, "
             "over the same product at the reference point.", ""]
 
     text += ["Worst points", "------------", ""]

@@ -133,9 +133,9 @@ def mim_perimeter(capacitance, width):
 def main(argv=None):
     options = argparse.ArgumentParser(description="Capacitors of the input pole and biquad1 from the ideal sections.")
     options.add_argument("folder", type=Path, help="run folder of the biquad1_active bench")
-    options.add_argument("--r0", type=float, default=2000, help="source plus r0, ohm")
-    options.add_argument("--r1", type=float, default=2000)
-    options.add_argument("--r2", type=float, default=6000)
+    options.add_argument("--r0", type=float, default=1904, help="source plus r0, ohm")
+    options.add_argument("--r1", type=float, default=1904)
+    options.add_argument("--r2", type=float, default=5712)
     options.add_argument("--ron", type=float, default=16, help="capacitor switch, ohm")
     options.add_argument("--cpole", type=float, default=60e-15, help="pole node parasitics, F")
     options.add_argument("--ca", type=float, default=40e-15)
