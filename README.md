@@ -145,6 +145,7 @@ that everything that failed is listed in `signoff/pending`.
 | `make test` | builds everything from source, runs the unit tests and `signoff run` on every configuration in `signoff/`, and prints the pending list |
 | `make headroom` | saturation margin of every device at tt, ss_cold and ff_hot, or at a crossing (`AT="--temp 125 --vdd 1.62"`) |
 | `make crossings` | each block's shortest bench at the crossings outside the lock's corners, outside sign-off |
+| `make pvt` | `ac`, `hd3`, `noise` and `stability` at every point of the specification's range (90 points and a reference), on all cores; rewrites `doc/pvt.rst` and the grid's rows of `signoff/pending` |
 | `make noise-table` | rewrites `doc/noise.rst` from a `.noise` run at tt and ff_hot |
 | `make plots` | runs `ac`, `noise` and `wakeup` at tt, ss_cold and ff_hot and redraws the datasheet's plots in `doc/` |
 | `make datasheet-table RUN=folder` | rewrites `doc/electrical.rst` from the folder of a sign-off run (`LABEL="..."` names the run) |
@@ -164,8 +165,9 @@ that everything that failed is listed in `signoff/pending`.
 | `model/` | the error and noise model, its block benches (`model/decks/`), the `model` bench, the test mapping and its coefficients, and the records |
 | `scripts/` | synthesis, netlist conversion, logic bench, flow, headroom, noise table and passive solve scripts |
 | `crossings/` | the configuration of the crossings, run by `make crossings` |
+| `pvt/` | the grid's configuration and its generator, run by `make pvt` |
 | `layout/` | the Magic script that draws biquad2, its wrapper and the picture script |
 | `flow/` | OpenROAD flow settings of the sequencer |
-| `signoff/` | the configurations, the locked limits and the pending list |
+| `signoff/` | the configurations (`hueline.toml`, `biquad2.toml`, and `crossings.toml` for the grid's worst points), the part they share (`filter.inc.toml`), the locked limits and the pending list |
 | `doc/` | datasheet with its electrical table and plots, review table, design notes, noise table, corner budget and the layout picture |
 | `tests/` | unit tests, test cases and planted faults |
