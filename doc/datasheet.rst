@@ -231,6 +231,9 @@ capacitance, and every other block is simulated from its schematic with estimate
    * - crossing run
      - ``make crossings``, no mismatch
      - extracted
+   * - grid run
+     - ``make pvt``, no mismatch
+     - extracted
    * - model run
      - ``make mapping``, which runs ``signoff sim -j 3 signoff/hueline.toml model --corner
        tt,ss_cold,ff_hot --out build/model``
@@ -238,9 +241,8 @@ capacitance, and every other block is simulated from its schematic with estimate
 
 The table below holds every row of the specification and every row of the project's own, from the
 sign-off run. A range is the spread over the fixed-seed mismatch samples named beside it. An empty
-cell is a corner at which the row is not held. ``corner_3db`` and ``peaking`` draw their samples at tt
-alone, and ``corner_3db_corners`` and ``peaking_corners`` hold the same limits at every corner. The
-Source column says what was simulated, read from the netlists that the run wrote, and a stretch row
+cell is a corner at which the row is not held. ``corner_3db`` and ``peaking`` draw their samples at
+every corner. The Source column says what was simulated, read from the netlists that the run wrote, and a stretch row
 gates nothing.
 
 .. include:: electrical.rst
@@ -318,14 +320,12 @@ VDDA, so the rejection at the output rests on matching. Ripple on VDDD was not s
 Input common-mode range
 -----------------------
 
-The input common mode is 1.0 V. At ss_cold, with 400 mVpp at the output, gain1's shared tail keeps
-114 mV of saturation margin at 1.0 V input, and its input pair keeps 119 mV in normal mode and 101 mV
-in test mode 1 at 1.05 V input. At 0.9 V input the tail keeps 39 mV. The input range is therefore
-1.0 V to 1.05 V, the range over which gain1 keeps at least 0.1 V at ss_cold. Elsewhere in the signal
-path the lowest margins at ss_cold are those of ssf_p's M2 at the output peak, 18 mV in normal mode and
-test mode 2 and -1 mV in test mode 1, and of gain2's folding sources, 65 mV. Every figure of this
-section comes from the headroom run (schematic), and the one at 0.9 V from the same script with
-``--vcm-low 0.9 --vcm-high 1.0``.
+The input common mode is 0.9 V to 1.1 V, and the benches drive 1.0 V. The rows ``corner_vcm`` and
+``hd3_vcm`` hold the corner and HD3 at 0.9 V and 1.1 V at every lock corner (worst -41.8 dBc at
+ss_cold and 1.1 V, ``signoff sim signoff/hueline.toml hd3 --corner tt,ss_cold,ff_hot``, biquad2
+extracted), and ``make pvt`` runs both ends at every point of the range. At 1.62 V and -40 C HD3 misses
+at both ends (worst -37.08 dBc at 0.9 V and -37.55 dBc at 1.1 V, sf transistors), as it does at 1.0 V,
+and gain1's tail and pair keep less than 0.1 V of margin there (section "Range").
 
 Error and noise model
 ---------------------
@@ -417,12 +417,12 @@ signoff/hueline.toml model --corner tt,ss_cold,ff_hot --out build/model``, biqua
      - 8.6, 5.8, 13.6, 3.6
      - 10.8, 8.2, 15.1, 4.9
 
-``make model-records`` uses the same parameters for the records too long for sign-off, in
-Model records (``doc/model_records.rst``, model only): the corner and peaking over 1000 model dies, and the output noise
+``make model-records`` used the same parameters, before the range was closed, for the records too
+long for sign-off, in Model records (``doc/model_records.rst``, model only): the corner and peaking over 1000 model dies, and the output noise
 density with each block's share. Over those dies the corner spans 18.7 to 30.4 MHz. 20 dies fall
 below 20 MHz, all with transistors toward ff_hot and both passives near their high corners, and 4 peak
 above 1 dB (at most 1.29 dB), all with transistors toward ss_cold and fast passives. These are the
-crossings that the section "Crossings" lists.
+crossings that the section "Range" lists.
 
 Production test
 ---------------
@@ -481,70 +481,35 @@ rejected rather than mapped. The planted fault ``gain2_load_unit_count`` (six lo
 gain2's load resistors instead of five) reads a peak of only 1.8 dB, and the mapping then misses its
 corner by 7.6 to 10.5%, which sign-off catches.
 
-Crossings
----------
+Range
+-----
 
-The lock's corners pair slow transistors with slow passives and cold, and fast with fast and hot.
-Each block's shortest bench was also run once at the crossings below (crossing run, biquad2
-extracted, no mismatch).
+The rows are signed off at the lock's three corners (``signoff run signoff/hueline.toml``) and at the
+four worst points of the range (``signoff run signoff/crossings.toml``: sf at 1.62 V and -40 C with
+low and with high passives, ss at 1.98 V and 125 C with high passives, and ff at 1.62 V and 125 C with
+typical passives). ``make pvt`` runs ``ac``, ``hd3``, ``noise`` and ``stability`` at all 90 points of
+process, supply, temperature and passives, without mismatch, and ``doc/pvt.rst`` gives every figure.
+A point whose RC product alone puts the corner outside 20 to 31 MHz is exempt from the corner row,
+and 50 points are. At every other point the corner holds (lowest 20.42 MHz, ff, 1.62 V, 125 C).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
+Over the grid, with biquad2 extracted:
 
-   * - Crossing
-     - Corner (MHz)
-     - HD3 (dBc)
-     - Phase margin, ssf_p and ssf_n (deg)
-   * - ss, 1.62 V, -40 C, slow passives
-     - 21.57
-     - -41.2
-     - 54 and 55
-   * - tt, 1.62 V, 125 C
-     - 21.39
-     - -42.8
-     - 65 and 72
-   * - ff, 1.62 V, 125 C, fast passives
-     - 24.02
-     - -41.5
-     - 68 and 73
-   * - tt, 1.62 V, 125 C, slow passives
-     - 17.54
-     - -41.3
-     - 65 and 74
-   * - ss, 1.62 V, 125 C, slow passives
-     - 18.89
-     - -42.4
-     - 62 and 72
-   * - ff, 1.62 V, 125 C, slow passives
-     - 15.70
-     - -39.7
-     - 68 and 77
-   * - ff, 1.98 V, -40 C, fast passives
-     - 29.23
-     - -42.0
-     - 59 and 72
-   * - sf, 1.8 V, 27 C
-     - 24.17
-     - -43.4
-     - 57 and 72
-   * - fs, 1.8 V, 27 C
-     - 23.68
-     - -44.1
-     - 60 and 73
+=============================  ==============================  ================================
+Row                            Worst point                     Figure
+=============================  ==============================  ================================
+corner, points not exempt      ff, 1.62 V, 125 C, typical      20.42 MHz
+peaking                        ss, 1.62 V, 125 C, low          0.638 dB
+attenuation at 100 MHz         ss, 1.98 V, -40 C, low          43.6 dB
+HD3, 1.0 V input               sf, 1.62 V, -40 C, low          -38.25 dBc (misses)
+noise                          ss, 1.98 V, 125 C, high         481.4 uVrms
+phase margin, ssf_p            fs, 1.62 V, -40 C, typical      55.4 degrees
+phase margin, ssf_n            fs, 1.62 V, -40 C, low          64.3 degrees
+=============================  ==============================  ================================
 
-Power-down current stays under 0.04 uA, the test-mode level shifts under 2 nV, and test mode 2 reads
-biquad2's peak within 2.1% at every crossing. Two cases miss the specification and are listed in
-``signoff/pending``, with a third from the model:
-
-* With slow passives at 125 C the corner falls below 20 MHz. The passives alone put it near
-  19.4 MHz there (an RC product of 1.28 times nominal), which no untrimmed design avoids, and at
-  1.62 V the followers' loss of gain when hot takes a further 10% (tt) to 19% (ff).
-* With fast transistors, slow passives, 125 C and 1.62 V, HD3 reads -39.7 dBc. The output level
-  follows gain2's load resistors while the gate-source voltage of ssf_n's M2 follows the transistors,
-  so ssf_n's M1 keeps only 65 mV of drain margin at the output peak.
-* Over 1000 model dies (Model records, model only) 20 fall below 20 MHz, with transistors toward
-  ff_hot and slow passives, and 4 peak above 1 dB, with transistors toward ss_cold and fast passives.
+HD3 misses the specification's -40 dBc at 5 points at 1.0 V input, all at 1.62 V and -40 C (four
+with low passives), and at 5 and 4 points at 0.9 V and 1.1 V. Every miss stands in
+``signoff/pending``. The processes still move the corner by up to -8.3% at one supply, temperature
+and passives corner, against the +-2% that the corner budget allows.
 
 Temperature behaviour of the passives
 -------------------------------------
@@ -586,9 +551,11 @@ The following was not simulated or not built, and no figure in this datasheet co
 * Mismatch beyond the rows that ask for it. The corner and peaking rows and the settling row run 5
   fixed-seed samples at each corner, the offset row 30 at tt and the supply run 5 at each corner.
   Every other figure is nominal.
-* Mismatch at the crossings, and every bench there other than ``ac``, ``hd3``, ``stability``,
-  ``testmode``, ``modes``, ``pdown``, ``biquad1_block`` and ``biquad2_block``. Noise, wake-up and
-  power were not run at the crossings.
+* Mismatch on the grid. ``make pvt`` runs ``ac``, ``hd3``, ``noise`` and ``stability`` at every
+  point without mismatch, and ``signoff/crossings.toml`` adds 5 samples of ``ac`` at its four points.
+  Wake-up, power, power-down current, the test modes and the model were not run on the grid.
+* The model records (``doc/model_records.rst``) were made before the range was closed, and were not
+  run again on the filter as it now stands.
 * Power at corners other than tt, and power-down current at corners other than ff_hot.
 * Distortion at other frequencies and levels than the HD3 row's 4 MHz and 400 mVpp, and IIP3 at
   corners other than tt.
