@@ -51,16 +51,25 @@ printed the figure.
 | two-tone IIP3 (stretch) | at least 0 dBV | 3.8 dBV | | | iip3 |
 
 The sequencer's logic bench and reset test report 0 failures and 0 unknowns (Icarus, RTL and gate level),
-and its OpenROAD run on sky130hd has 0 violations and 0.652 ns and 0.161 ns of worst slack at the slow and
-fast corners. Every row of the specification is met at every corner. `signoff/pending` lists the
-crossings outside the lock's corners that miss, with their reasons. `signoff run signoff/biquad2.toml`
-ends in SIGNOFF PASS.
+and its OpenROAD run on sky130hd has 0 violations and no negative slack at the slow and fast corners.
+`signoff run signoff/biquad2.toml` ends in SIGNOFF PASS.
 
-The supply rejection (`psrr`, 1 V of ripple on VDDA, worst of 5 samples at each corner, biquad2 extracted)
-is at least 49.8 dB at 1 MHz, 36.8 dB at 10 MHz and 29.2 dB at 25 MHz. The input common mode is 1.0 V, and
-`make headroom` gives an input range of 1.0 V to 1.05 V at ss_cold. The noise by block is in
-`doc/noise.rst`, the sections' pole frequencies, Q and gains at each corner in `doc/corner_budget.rst`,
-and the crossings outside the lock's corners in `doc/design_notes.rst`.
+Every row above holds at the lock's three corners. The range of the specification is wider: every
+combination of process (tt, ss, ff, sf, fs), VDDA (1.62 V, 1.98 V), temperature (-40 C, 27 C, 125 C)
+and passives (typical, high, low). `make pvt` runs `ac`, `hd3`, `noise` and `stability` at those 90
+points, and `doc/pvt.rst` gives every figure (biquad2 extracted, no mismatch). The corner is exempt at
+the 50 points where the RC product alone puts it outside 20 to 31 MHz, and holds at every other point
+(lowest 20.42 MHz). Peaking, attenuation, noise and both loops' phase margins hold at every point
+(worst 0.638 dB, 43.6 dB, 481.4 uVrms, 55.4 degrees). HD3 misses at 1.62 V and -40 C: -38.25 dBc at
+worst (sf transistors, low passives), at 5 points with 1.0 V input and at 5 and 4 points at 0.9 V and
+1.1 V. The processes still move the corner by up to -8.3% at one supply, temperature and passives
+corner, against the +-2% of the corner budget. `signoff/crossings.toml` holds the grid's four worst
+points in sign-off, and `signoff/pending` lists every miss, the exempt points and their RC products.
+
+The input common mode is 0.9 V to 1.1 V, with rows of the corner and HD3 at both ends at every lock
+corner. The supply rejection (`psrr`) and the offset were last run before the range was closed (figures
+in `doc/design_notes.rst`). The noise by block is in `doc/noise.rst`, and the sections' pole
+frequencies and Q at the lock corners and at the grid's worst points in `doc/corner_budget.rst`.
 
 Supply current at tt and 1.8 V by block, as each cell's bias sets it. Only the total is measured (`power`),
 and the bias lines are the remainder.
@@ -117,17 +126,19 @@ layout:
 
 | Item | Result |
 |---|---|
-| size | 410 x 306 um (125470 um2) |
+| size | 413.5 x 317.9 um (131468 um2) |
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS | match |
-| phase margin, ssf_n loop, biquad2 alone | 80.5 deg (tt), 60.1 deg (ss_cold), 80.0 deg (ff_hot) |
+| phase margin, ssf_n loop, biquad2 alone | 78.6 deg (tt), 76.4 deg (ss_cold), 78.7 deg (ff_hot) |
+| rail resistance from the pin to any device, printed by `make layout` | 0.297 ohm (VDDA), 0.406 ohm (VSS) |
 | planted layout fault (m1p in the substrate) | caught by LVS |
 
 ![biquad2 layout](doc/biquad2_layout.png)
 
-biquad2's block bench at tt reads f0 24.35 MHz, Q 1.592 and K2 1.067 extracted, against 26.00 MHz and 1.649
-on the schematic, because the wiring and each MIM unit's fringe add to C1 and C2. C1 and C2 are solved on
-the extracted block.
+VDDA and VSS are metal4 and metal5 sheets with via arrays over the rows that carry rail current. biquad2's
+block bench at tt reads f0 24.71 MHz, Q 1.582 and K2 1.064 extracted (`signoff sim pvt/grid.toml
+biquad2_block --corner reference`), because the wiring and each MIM unit's fringe add to C1 and C2, and C2
+sits at the 20 um unit floor. C1 is solved on the extracted block.
 
 ## Tools
 
