@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?$")
+WHERE = re.compile(r"^(?P<corner>\w+)(?: (?P<at>\w+=[^\s,]+(?:,\w+=[^\s,]+)*))?"
+                   r"(?: sample (?P<sample>\d+)|, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?$")
 HEADER = re.compile(r"^\* (?P<cell>\w+)(?:, extracted by (?P<tool>\w+))?\s*$")
 
 # what a command bench simulates; its netlist column only reads "configured"
@@ -64,7 +65,8 @@ def load_config(path, root=ROOT):
 
 
 def read_values(path):
-    """{row: [(corner, sample or None, statistic or None, count, value, unit)]} from a run's values.csv."""
+    """{row: [(corner, sample or None, statistic or None, count, value, unit, at or None)]} from a run's
+    values.csv; at is a row's deck parameters, such as vcm=0.9."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -91,11 +93,28 @@ def read_values(path):
             raise TableError(f"{path} line {number}: {row} is {value}")
         sample = int(found["sample"]) if found["sample"] else None
         count = int(found["count"]) if found["count"] else None
-        entry = (found["corner"], sample, found["statistic"], count, number_value, unit)
-        if entry[:4] in [known[:4] for known in values.get(row, [])]:
+        entry = (found["corner"], sample, found["statistic"], count, number_value, unit, found["at"])
+        if place(entry) in [place(known) for known in values.get(row, [])]:
             raise TableError(f"{path} line {number}: {row} at {where} is given twice")
         values.setdefault(row, []).append(entry)
     return values
+
+
+def place(entry):
+    return (*entry[:4], entry[6])
+
+
+def at_points(row):
+    """Every combination of a row's at parameters as values.csv writes it, or [None]."""
+    at = row.get("at")
+    if not at:
+        return [None]
+    points = [""]
+    for key, choices in at.items():
+        choices = choices if isinstance(choices, list) else [choices]
+        texts = [f"{key}={choice:g}" if isinstance(choice, (int, float)) else f"{key}={choice}" for choice in choices]
+        points = [f"{point},{text}" if point else text for point in points for text in texts]
+    return points
 
 
 def simulated(netlists):
@@ -145,13 +164,14 @@ def expected(row, corners):
     names = row.get("corners") or ([typical] if row.get("samples") else [corner["name"] for corner in corners])
     places = set()
     for name in names:
-        samples = row.get("samples")
-        if not samples:
-            places.add((name, None, None, None))
-        elif row.get("statistic"):
-            places.add((name, None, row["statistic"], samples))
-        else:
-            places |= {(name, sample, None, None) for sample in range(1, samples + 1)}
+        for at in at_points(row):
+            samples = row.get("samples")
+            if not samples:
+                places.add((name, None, None, None, at))
+            elif row.get("statistic"):
+                places.add((name, None, row["statistic"], samples, at))
+            else:
+                places |= {(name, sample, None, None, at) for sample in range(1, samples + 1)}
     return places
 
 
@@ -181,10 +201,13 @@ def cell(entries):
     statistic, count = entries[0][2], entries[0][3]
     if statistic:
         return f"{number(figures[0])} ({statistic}, {count} samples)"
-    if entries[0][1] is None:
+    ats = sorted({entry[6] for entry in entries if entry[6]})
+    if entries[0][1] is None and not ats:
         return number(figures[0])
     low, high = min(figures), max(figures)
     spread = number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
+    if ats:
+        return f"{spread} (at {', '.join(ats)})"
     return f"{spread} ({len(figures)} samples)"
 
 
@@ -217,7 +240,7 @@ def lines(rows, benches, corners, values, extracted, pending):
                           bench, "not run"])
             continue
 
-        places = {entry[:4] for entry in entries}
+        places = {place(entry) for entry in entries}
         wanted = expected(row, corners)
         if places != wanted:
             missing = sorted(" ".join(str(part) for part in place if part is not None) for place in wanted - places)

@@ -314,3 +314,40 @@ def test_command_line_exits_non_zero_and_writes_nothing(tmp_path, capsys):
                                  "--root", str(tmp_path), "-o", str(output)]) == 1
     assert "fields" in capsys.readouterr().err
     assert not output.exists()
+
+
+AT_ROW = """
+[[spec]]
+name = "hd3_vcm"
+figure = "noise.hd3_dbc"
+max = -40
+unit = "dBc"
+about = "HD3 at both ends of the input range"
+corners = ["tt"]
+at = {vcm = [0.9, 1.1]}
+"""
+
+
+def at_table(tmp_path, lines):
+    run = project(tmp_path, values=VALUES + lines)
+    config = tmp_path / "signoff/test.toml"
+    config.write_text(config.read_text() + AT_ROW)
+    return datasheet_table.build(run, config, "signoff run, test", root=tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_at_deck_parameters_gives_its_spread(tmp_path, order):
+    lines = ["hd3_vcm,tt vcm=0.9,-41.5,dBc,schematic", "hd3_vcm,tt vcm=1.1,-47.25,dBc,schematic"][::order]
+    cells = row_of(at_table(tmp_path, lines), "hd3_vcm")
+    assert cells[3] == "-47.25 to -41.5 (at vcm=0.9, vcm=1.1)"
+
+
+def test_row_at_deck_parameters_missing_one_fails(tmp_path):
+    with pytest.raises(TableError, match="no figure at tt vcm=1.1"):
+        at_table(tmp_path, ["hd3_vcm,tt vcm=0.9,-41.5,dBc,schematic"])
+
+
+def test_at_points_expand_every_combination():
+    row = {"at": {"vcm": [0.9, 1.1], "temp": 125}}
+    assert datasheet_table.at_points(row) == ["vcm=0.9,temp=125", "vcm=1.1,temp=125"]
+    assert datasheet_table.at_points({}) == [None]

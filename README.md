@@ -24,31 +24,33 @@ pMOS, the second nMOS, and each has its input device in a well of its own tied t
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` (`signoff run signoff/hueline.toml` in a clean
-clone), with biquad2 extracted from its layout and every other block on its schematic. Rows with mismatch
-samples give the range over their 5 fixed-seed samples. The bench named is the deck in `benches/` that
-printed the figure.
+clone of commit 5b8410f), with biquad2 extracted from its layout and every other block on its schematic.
+Rows with mismatch samples give the range over their 5 fixed-seed samples. The bench named is the deck in
+`benches/` that printed the figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| -3 dB corner, 5 samples | 20 to 31 MHz | 23.70 to 24.01 MHz | 21.26 to 21.56 MHz | 25.23 to 25.50 MHz | ac |
-| passband peaking, 5 samples | at most 1.0 dB | under 0.002 dB | under 0.001 dB | 0 dB | ac |
-| attenuation at 100 MHz | at least 40 dB | 55.2 dB | 54.6 dB | 55.8 dB | ac |
-| HD3, 400 mVpp out, 4 MHz | at most -40 dBc | -43.8 dBc | -41.2 dBc | -44.5 dBc | hd3 |
-| output noise, 10 kHz to 100 MHz | at most 500 uVrms | 425 uVrms | 412 uVrms | 440 uVrms | noise |
+| -3 dB corner, 5 samples | 20 to 31 MHz | 24.46 to 24.70 MHz | 21.13 to 21.42 MHz | 26.74 to 26.91 MHz | ac |
+| -3 dB corner at 0.9 V and 1.1 V input | 20 to 31 MHz | 24.62 to 24.69 MHz | 21.35 to 21.37 MHz | 26.83 to 26.95 MHz | ac |
+| passband peaking, 5 samples | at most 1.0 dB | 0.022 to 0.053 dB | 0.086 to 0.173 dB | 0 dB | ac |
+| attenuation at 100 MHz | at least 40 dB | 50.8 dB | 50.0 dB | 50.6 dB | ac |
+| HD3, 400 mVpp out, 4 MHz | at most -40 dBc | -47.6 dBc | -44.0 dBc | -47.5 dBc | hd3 |
+| HD3 at 0.9 V and 1.1 V input | at most -40 dBc | -48.2 to -46.4 dBc | -43.3 to -41.8 dBc | -48.0 to -46.6 dBc | hd3 |
+| output noise, 10 kHz to 100 MHz | at most 500 uVrms | 392 uVrms | 353 uVrms | 415 uVrms | noise |
 | wake-up, EN to READY | at most 400 ns | 343.1 ns | 343.2 ns | 343.1 ns | wakeup |
-| settled at READY, 5 samples | at most 5 mV | 0.11 mV | 0.38 mV | 0.09 mV | wakeup |
-| power | at most 7 mW | 6.52 mW | | | power |
-| power-down VDDA current | at most 5 uA | | | 0.045 uA | pdown |
-| 4 MHz over 100 MHz tone, woken by the sequencer | at least 40 dB | 55.3 dB | 55.0 dB | 55.8 dB | function |
-| phase margin, ssf_p loop | at least 45 deg | 57.3 deg | 54.5 deg | 67.0 deg | stability |
-| phase margin, ssf_n loop | at least 45 deg | 72.3 deg | 54.9 deg | 74.4 deg | stability |
-| mode 2 peak above the DC gain | at least 2 dB | 4.77 dB | 5.21 dB | 4.36 dB | testmode |
-| mode 2 peak against biquad2 in place | at most 5% | 1.39% | 1.39% | 0.46% | testmode |
-| mode 1 and mode 2 level shifts | at most 1 mV | under 2 nV | under 2 nV | under 2 nV | modes |
-| model's corner against the transistors' | at most 5% | 0.48% | 0.38% | 0.37% | model |
-| test-mode mapping's corner against the transistors' | at most 5% | 0.17% | 0.63% | 0.43% | model |
-| untrimmed offset sigma, 30 samples (stretch) | at most 8 mV | 5.1 mV | | | offset |
-| two-tone IIP3 (stretch) | at least 0 dBV | 3.8 dBV | | | iip3 |
+| settled at READY, 5 samples | at most 5 mV | 0.30 mV | 0.63 mV | 0.11 mV | wakeup |
+| power | at most 7 mW | 6.54 mW | | | power |
+| power-down VDDA current | at most 5 uA | | | 0.062 uA | pdown |
+| 4 MHz over 100 MHz tone, woken by the sequencer | at least 40 dB | 50.9 dB | 50.1 dB | 50.6 dB | function |
+| phase margin, ssf_p loop | at least 45 deg | 65.0 deg | 60.1 deg | 70.5 deg | stability |
+| phase margin, ssf_n loop | at least 45 deg | 74.1 deg | 75.2 deg | 73.4 deg | stability |
+| mode 2 peak above the DC gain | at least 2 dB | 3.65 dB | 3.90 dB | 2.97 dB | testmode |
+| mode 2 peak against biquad2 in place | at most 5% | 1.37% | 0.92% | 2.28% | testmode |
+| mode 1 and mode 2 level shifts | at most 1 mV | under 1 nV | under 1 nV | under 10 nV | modes |
+| model's corner against the transistors' | at most 5% | 0.48% | 0.35% | 0.50% | model |
+| test-mode mapping's corner against the transistors' | at most 5% | 0.36% | 0.36% | 0.50% | model |
+| untrimmed offset sigma, 30 samples (stretch) | at most 8 mV | 4.5 mV | | | offset |
+| two-tone IIP3 (stretch) | at least 0 dBV | 4.9 dBV | | | iip3 |
 
 The sequencer's logic bench and reset test report 0 failures and 0 unknowns (Icarus, RTL and gate level),
 and its OpenROAD run on sky130hd has 0 violations and no negative slack at the slow and fast corners.
@@ -105,16 +107,16 @@ biquad2's passives and active part from its extraction, and compares the model w
 on transistors. It also takes the production test's readings at the pins in test modes 1 and 2 and
 maps them to the corner with the frozen coefficients of `model/mapping.toml`.
 
-| Figure (model run, biquad2 extracted) | tt | ss_cold | ff_hot |
+| Figure (model bench of the sign-off run above, biquad2 extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| corner, transistors | 24.02 MHz | 21.60 MHz | 25.55 MHz |
-| corner, model | 23.90 MHz | 21.52 MHz | 25.45 MHz |
-| corner, mapped from the test readings | 23.98 MHz | 21.46 MHz | 25.44 MHz |
-| noise, model against .noise | +3.5% | +0.5% | +3.2% |
+| corner, transistors | 24.70 MHz | 21.41 MHz | 26.94 MHz |
+| corner, model | 24.58 MHz | 21.33 MHz | 26.81 MHz |
+| corner, mapped from the test readings | 24.61 MHz | 21.33 MHz | 26.81 MHz |
+| noise, model against .noise | +1.8% | +1.4% | +1.7% |
 
 The test procedure and the mapping are in `doc/datasheet.rst`. `make model-records` writes
-`doc/model_records.rst`: over 1000 model dies the corner spans 18.7 to 30.4 MHz, with 20 dies below
-20 MHz and 4 above 1 dB of peaking, at the crossings that `signoff/pending` lists.
+`doc/model_records.rst`. Its records of 1000 model dies were made before the range was closed (the corner
+spanned 18.7 to 30.4 MHz) and were not run again on the filter as it now stands.
 
 ## Layout
 
