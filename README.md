@@ -82,8 +82,8 @@ and the bias lines are the remainder.
 | ssf_p | 0.3 mA |
 | gain2 | 1.94 mA |
 | ssf_n | 0.8 mA |
-| bias lines and sequencer | 0.28 mA |
-| total, measured by `power` | 3.62 mA, 6.52 mW |
+| bias lines and sequencer | 0.29 mA |
+| total, measured by `power` | 3.63 mA, 6.54 mW |
 
 ## Test modes
 
