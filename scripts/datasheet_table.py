@@ -163,9 +163,9 @@ def expected(row, corners):
     typical = next((corner["name"] for corner in corners if corner.get("process") == "tt"), corners[0]["name"])
     names = row.get("corners") or ([typical] if row.get("samples") else [corner["name"] for corner in corners])
     places = set()
+    samples = row.get("samples")
     for name in names:
         for at in at_points(row):
-            samples = row.get("samples")
             if not samples:
                 places.add((name, None, None, None, at))
             elif row.get("statistic"):
@@ -243,8 +243,8 @@ def lines(rows, benches, corners, values, extracted, pending):
         places = {place(entry) for entry in entries}
         wanted = expected(row, corners)
         if places != wanted:
-            missing = sorted(" ".join(str(part) for part in place if part is not None) for place in wanted - places)
-            extra = sorted(" ".join(str(part) for part in place if part is not None) for place in places - wanted)
+            missing = sorted(" ".join(str(part) for part in spot if part is not None) for spot in wanted - places)
+            extra = sorted(" ".join(str(part) for part in spot if part is not None) for spot in places - wanted)
             raise TableError(f"row {name}: no figure at {', '.join(missing) or 'none'}; "
                              f"unexpected figures at {', '.join(extra) or 'none'}")
         units = {entry[5] for entry in entries}

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 ROWS = ["corner_3db", "peaking", "atten_100m", "hd3", "noise", "stability_bq1", "stability_bq2"]
 CORNER_ROW = "corner_3db"
 RC_FIGURE = "rc.rc_ns"
+RC_DECK = ROOT / "benches/rc.sp"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 DECIMALS = {"corner_3db": 2, "peaking": 3, "atten_100m": 1, "hd3": 2, "noise": 1, "stability_bq1": 1,
             "stability_bq2": 1}
@@ -382,7 +383,21 @@ def list_table(header, body, widths=None):
     return lines + [""]
 
 
-def render(rows, points, values, cells, result, reference, run, circuit):
+def rc_geometry(deck=RC_DECK):
+    """The strip and MIM unit sizes of the rc bench, from its .param line."""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise GridError(f"cannot read {deck}: {error.strerror}") from None
+    found = dict(re.findall(r"\b(rw|rl|cw|cl)=([\d.]+)", next((line for line in text.splitlines()
+                                                            if line.startswith(".param")), "")))
+    if set(found) != {"rw", "rl", "cw", "cl"}:
+        raise GridError(f"{deck} has no .param line with rw, rl, cw and cl")
+    return found
+
+
+def render(rows, points, values, cells, result, reference, run, circuit, geometry=None):
+    geometry = geometry or rc_geometry()
     corner_row = next(row for row in rows if row["name"] == CORNER_ROW)
     by_name = {point["name"]: point for point in points}
     exempt = set(result["exempt"])
@@ -399,8 +414,8 @@ def render(rows, points, values, cells, result, reference, run, circuit):
             f"circuit of commit {circuit}. The input common mode is 1.0 V, and ac and hd3 run again at "
             f"{' V and '.join(COMMON_MODE_ENDS)} V, the ends of its range, whose rows carry the suffix _vcm.", "",
             "The RC product of a point is the rc bench's product of one biquad2 R1 strip "
-            "(res_high_po, 0.35 x 10.52 um) and one 40 x 44.22 um cap_mim_m3_1 unit at that point, "
-            "over the same product at the reference point.", ""]
+            f"(res_high_po, {geometry['rw']} x {geometry['rl']} um) and one {geometry['cw']} x {geometry['cl']} um "
+            "cap_mim_m3_1 unit at that point, over the same product at the reference point.", ""]
 
     text += ["Worst points", "------------", ""]
     worst_rows = [(row, result["worst"][row["name"]], f"{row['about']} (``{row['name']}``)") for row in rows]

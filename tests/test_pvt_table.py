@@ -339,3 +339,13 @@ def test_common_mode_run_missing(case):
 def test_split_figure():
     assert pvt_table.split_figure("hd3.hd3_dbc@vcm_0.9") == ("hd3", "_vcm_0.9", "hd3_dbc")
     assert pvt_table.split_figure("ac.f3db_mhz") == ("ac", "", "f3db_mhz")
+
+
+def test_rc_geometry_from_the_deck(tmp_path):
+    assert pvt_table.rc_geometry() == {"rw": "0.35", "rl": "10.52", "cw": "40", "cl": "44.22"}
+    deck = tmp_path / "rc.sp"
+    deck.write_text("title\n.param rw=0.35 rl=10.52\n")
+    with pytest.raises(GridError, match="no .param line"):
+        pvt_table.rc_geometry(deck)
+    with pytest.raises(GridError, match="cannot read"):
+        pvt_table.rc_geometry(tmp_path / "missing.sp")
