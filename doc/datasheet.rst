@@ -45,9 +45,8 @@ Pins
    * - OUTP, OUTN
      - output
      - VDDA
-     - Differential output for 2 kohm differential and 1 pF per side. Its common mode settles at
-       0.30 V at tt (plot run, extracted). The output clamp shorts the two pins while EN is low and
-       during wake-up.
+     - Differential output for 2 kohm differential and 1 pF per side. The output clamp shorts the
+       two pins while EN is low and during wake-up.
    * - IREF
      - input
      - VDDA
@@ -149,16 +148,14 @@ The sequencer drives six controls, each through its own level shifter.
      - Opens C0 and biquad1's C2 with nMOS switches to VSS and biquad1's C1 with a pMOS at out1.
 
 READY rises 32 cycles after pd_b, which is 343 ns after EN at 100 MHz (row ``wakeup_time``, sign-off
-run, extracted). A change of TM while EN is high
-is synchronised in the same way and restarts the sequence with READY low. In normal mode each
-capacitor switch of test mode 2 stays in series with its capacitor and reads 13.5 to 25.8 ohm over the
-corners (``testmode`` bench of the sign-off run, extracted).
+run, extracted). A change of TM while EN is high is synchronised in the same way and restarts the
+sequence with READY low. In normal mode each capacitor switch of test mode 2 stays in series with its
+capacitor.
 
-In test mode 2 the pins show biquad2's own peak. Its frequency lies within 1.4% of biquad2's peak in
-place at every corner (row ``tm2_peak_error``). In test mode 1 the pins and biquad2's passives load
-out1, so the first section's -3 dB frequency reads 14.28, 12.67 and 14.85 MHz at the pins against
-15.62, 13.36 and 16.88 MHz in place at tt, ss_cold and ff_hot, which is 8.6%, 5.1% and 12.1% low
-(``testmode`` bench of the sign-off run, extracted).
+In test mode 2 the pins show biquad2's own peak. Its frequency lies 1.37%, 0.92% and 2.28% from
+biquad2's peak in place at tt, ss_cold and ff_hot (row ``tm2_peak_error``, sign-off run, extracted).
+In test mode 1 the pins and biquad2's passives load out1, so the first section's -3 dB frequency reads
+lower at the pins than in place. The production test maps the reading at the pins as it is.
 
 Electrical characteristics
 --------------------------
@@ -209,24 +206,24 @@ capacitance, and every other block is simulated from its schematic with estimate
      - Command
      - biquad2
    * - sign-off run
-     - ``signoff run signoff/hueline.toml`` by ``.ci/run`` in a clean clone of commit fde9cf8
+     - ``signoff run signoff/hueline.toml`` by ``.ci/run`` in a clean clone of commit 5b8410f
      - extracted
    * - block sign-off run
      - ``signoff run signoff/biquad2.toml`` in the same clone
      - extracted
    * - plot run
-     - ``make plots``, which runs ``signoff sim -j 2 signoff/hueline.toml ac noise wakeup --corner
-       tt,ss_cold,ff_hot --samples 0 --out build/plots``
+     - ``make plots`` at commit 837c0b1, which runs ``signoff sim -j 2 signoff/hueline.toml ac noise
+       wakeup --corner tt,ss_cold,ff_hot --samples 0 --out build/plots``
      - extracted
    * - supply run
      - ``signoff sim -j 2 signoff/hueline.toml psrr --corner tt,ss_cold,ff_hot --samples 5 --out
-       build/psrr``
+       build/psrr``, whose figures were committed with ff7f7e4
      - extracted
    * - headroom run
      - ``make headroom HEADROOM_CORNERS=ss_cold``
      - schematic
    * - noise table run
-     - ``make noise-table``
+     - ``make noise-table``, which last wrote ``doc/noise.rst`` at commit cc24b6a
      - schematic
    * - crossing run
      - ``make crossings``, no mismatch
@@ -234,10 +231,13 @@ capacitance, and every other block is simulated from its schematic with estimate
    * - grid run
      - ``make pvt``, no mismatch
      - extracted
-   * - model run
-     - ``make mapping``, which runs ``signoff sim -j 3 signoff/hueline.toml model --corner
-       tt,ss_cold,ff_hot --out build/model``
+   * - mapping run
+     - ``make mapping`` at commit ec726ae, which runs ``signoff sim -j 3 signoff/hueline.toml model
+       --corner tt,ss_cold,ff_hot --out build/model`` and fits ``model/mapping.toml``
      - extracted
+
+The plot run, the supply run and the noise table run were made on earlier states of the circuit and
+were not run again on the circuit as it stands. Their figures are those of the commits named.
 
 The table below holds every row of the specification and every row of the project's own, from the
 sign-off run. A range is the spread over the fixed-seed mismatch samples named beside it. An empty
@@ -253,28 +253,28 @@ Frequency response
 .. figure:: response.png
 
    Differential gain over its DC gain in normal mode, against the ideal fifth-order Butterworth
-   response at 25 MHz (plot run, biquad2 extracted, no mismatch).
+   response at 25 MHz, drawn at commit 837c0b1 (plot run, biquad2 extracted, no mismatch).
 
-The nominal corner is 24.01, 21.57 and 25.51 MHz at tt, ss_cold and ff_hot, with a DC gain of 1.97,
-2.14 and 1.39 dB and no peaking (plot run, extracted). Above 100 MHz the response no longer falls and
-stays between -53 and -61 dB up to 300 MHz.
+The plot shows the shape of the response. The corner, peaking and attenuation of the circuit as it
+stands are those of the electrical table.
 
 Output noise
 ------------
 
 .. figure:: noise_density.png
 
-   Differential output noise density in normal mode from .noise (plot run, biquad2 extracted).
+   Differential output noise density in normal mode from .noise, drawn at commit 837c0b1 (plot run,
+   biquad2 extracted).
 
-The density falls from about 126 nV/rtHz at 10 kHz to a floor of 31 to 34 nV/rtHz near 2 MHz, and
-peaks at 95 to 99 nV/rtHz between 20 and 25 MHz, because noise that enters the second section passes
-it with the section's own gain. Integrated from 10 kHz to 100 MHz it gives 425, 412 and 440 uVrms at
-tt, ss_cold and ff_hot (plot run, extracted).
+In the plot the density falls out of its 1/f region to a flat floor at a few MHz and rises to a peak
+just below the corner, because noise that enters the second section passes it with the section's own
+gain. Integrated from 10 kHz to 100 MHz the output noise is 392, 353 and 415 uVrms at tt, ss_cold and
+ff_hot (row ``noise``, sign-off run, extracted).
 
-The contributions of each block and device class are tabulated in "Noise contributions" (noise table
-run). That run keeps every block on its schematic, because the grouping by block needs each device's
-instance path, and its totals are 450 uVrms at tt and 465 uVrms at ff_hot. gain2 gives 52% of the
-noise power at tt, gain1 17% and the passives of biquad2 14%.
+The contributions of each block and device class are tabulated in "Noise contributions"
+(``doc/noise.rst``, noise table run, commit cc24b6a). That run keeps every block on its schematic,
+because the grouping by block needs each device's instance path. Its totals and shares are those of the
+circuit at that commit and are not repeated here.
 
 Wake-up
 -------
@@ -282,11 +282,11 @@ Wake-up
 .. figure:: wakeup.png
 
    Wake-up from power-down at tt, with EN and READY as a share of VDDD and the output's common mode
-   and differential voltage (plot run, biquad2 extracted, no mismatch).
+   and differential voltage, drawn at commit 837c0b1 (plot run, biquad2 extracted, no mismatch).
 
 Without mismatch the differential output shows only the switching of the controls. The settling row
 ``wakeup_settled`` therefore runs 5 mismatch samples at each corner, and the output lies within
-0.38 mV of its settled value from READY on (sign-off run, extracted).
+0.63 mV of its settled value from READY on (sign-off run, extracted).
 
 Supply rejection
 ----------------
@@ -321,11 +321,11 @@ Input common-mode range
 -----------------------
 
 The input common mode is 0.9 V to 1.1 V, and the benches drive 1.0 V. The rows ``corner_vcm`` and
-``hd3_vcm`` hold the corner and HD3 at 0.9 V and 1.1 V at every lock corner (worst -41.8 dBc at
-ss_cold and 1.1 V, ``signoff sim signoff/hueline.toml hd3 --corner tt,ss_cold,ff_hot``, biquad2
-extracted), and ``make pvt`` runs both ends at every point of the range. At 1.62 V and -40 C HD3 misses
-at both ends (worst -37.08 dBc at 0.9 V and -37.55 dBc at 1.1 V, sf transistors), as it does at 1.0 V,
-and gain1's tail and pair keep less than 0.1 V of margin there (section "Range").
+``hd3_vcm`` hold the corner and HD3 at 0.9 V and 1.1 V at every lock corner (worst -41.8 dBc at ss_cold
+and 1.1 V, ``signoff sim signoff/hueline.toml hd3 --corner tt,ss_cold,ff_hot``, biquad2 extracted), and
+``make pvt`` runs both ends at every point of the range. At 1.62 V and -40 C HD3 misses at both ends
+(worst -37.08 dBc at 0.9 V and -37.55 dBc at 1.1 V, sf transistors, grid run without mismatch), as it
+does at 1.0 V, and gain1's tail and pair keep less than 0.1 V of margin there (section "Range").
 
 Error and noise model
 ---------------------
@@ -365,8 +365,7 @@ corner, never from the filter's response:
 
 Each gain stage's and follower's noise is a white density with a 1/f corner, and every resistor adds
 4kTR. The model adds each source's power through its own transfer function to the output and
-integrates from 10 kHz to 100 MHz. The model run (``make mapping``, which runs ``signoff sim -j 3
-signoff/hueline.toml model --corner tt,ss_cold,ff_hot --out build/model``, biquad2 extracted) gives:
+integrates from 10 kHz to 100 MHz. The ``model`` bench of the sign-off run (biquad2 extracted) gives:
 
 .. list-table::
    :header-rows: 1
@@ -376,53 +375,32 @@ signoff/hueline.toml model --corner tt,ss_cold,ff_hot --out build/model``, biqua
      - tt
      - ss_cold
      - ff_hot
-   * - corner, transistors (MHz)
-     - 24.02
-     - 21.60
-     - 25.55
+   * - corner, transistors in normal mode (MHz)
+     - 24.70
+     - 21.41
+     - 26.94
    * - corner, model (MHz)
-     - 23.90
-     - 21.52
-     - 25.45
+     - 24.58
+     - 21.33
+     - 26.81
    * - model against transistors (row ``model_corner``, at most 5%)
      - 0.48%
-     - 0.38%
-     - 0.37%
-   * - noise, .noise on transistors (uVrms)
-     - 425
-     - 412
-     - 440
-   * - noise, model (uVrms)
-     - 440
-     - 414
-     - 454
-   * - noise, model against .noise
-     - +3.5%
-     - +0.5%
-     - +3.2%
-   * - K1, K2
-     - 1.341, 1.083
-     - 1.319, 1.076
-     - 1.337, 1.090
-   * - A1, A2 (DC)
-     - 0.877, 0.988
-     - 0.913, 0.990
-     - 0.822, 0.985
-   * - Zo1, Zo2 at DC (ohm)
-     - 49.0, 2.9
-     - 33.4, 2.5
-     - 73.0, 3.8
-   * - input-referred white noise of gain1, ssf_p, gain2, ssf_n (nV/rtHz)
-     - 9.5, 6.9, 14.1, 4.0
-     - 8.6, 5.8, 13.6, 3.6
-     - 10.8, 8.2, 15.1, 4.9
+     - 0.35%
+     - 0.50%
+   * - noise, model against the bench's own .noise on transistors
+     - +1.8%
+     - +1.4%
+     - +1.7%
 
-``make model-records`` used the same parameters, before the range was closed, for the records too
-long for sign-off, in Model records (``doc/model_records.rst``, model only): the corner and peaking over 1000 model dies, and the output noise
-density with each block's share. Over those dies the corner spans 18.7 to 30.4 MHz. 20 dies fall
-below 20 MHz, all with transistors toward ff_hot and both passives near their high corners, and 4 peak
-above 1 dB (at most 1.29 dB), all with transistors toward ss_cold and fast passives. These are the
-crossings that the section "Range" lists.
+The sign-off run's ``noise`` row, also .noise on transistors, gives 392, 353 and 415 uVrms at the same
+corners.
+
+``make model-records`` ran the model bench before the range was closed, for the records too long for
+sign-off, in Model records (``doc/model_records.rst``, model only): the corner and peaking over 1000
+model dies, and the output noise density with each block's share. Over those dies the corner spans 18.7
+to 30.4 MHz. 20 dies fall below 20 MHz, all with transistors toward ff_hot and both passives near their
+high corners, and 4 peak above 1 dB (at most 1.29 dB), all with transistors toward ss_cold and fast
+passives. These are the crossings that the section "Range" lists.
 
 Production test
 ---------------
@@ -437,49 +415,43 @@ needed.
 2. Select test mode 1 (TM1 TM0 = 0 1) and wait for READY. Apply a differential tone of at most 100 mVpp
    at 1 MHz and at 10, 11, ..., 20 MHz, and read the differential output. f1 is the frequency at
    which the gain falls 3 dB below the gain at 1 MHz, interpolated in log frequency between the two
-   readings that straddle it.
+   readings that straddle it. A die whose gain is already 3 dB down at 10 MHz, or not yet at 20 MHz,
+   is rejected.
 3. Select test mode 2 (TM1 TM0 = 1 0) and wait for READY. Read the gain at 1 MHz and at 14, 15, ...,
    32 MHz. The peak frequency fpk and height hpk (in dB above the 1 MHz gain) come from a parabola
-   through the highest reading and its two neighbours.
+   through the highest reading and its two neighbours. A die whose highest reading is at 14 or 32 MHz,
+   or whose three readings there show no peak, is rejected.
 4. The corner is fc = exp(a + b ln f1 + c ln fpk + d hpk), with f1, fpk and fc in MHz and a =
-   -0.000304, b = 0.38261, c = 0.66996, d = 0.019289 per dB.
+   0.12834571, b = 0.39737659, c = 0.63039488, d = 0.01269591 per dB.
 
-``model/testmode.py`` holds steps 2 to 4. The coefficients in ``model/mapping.toml`` were fitted by
-``model/derive_mapping.py`` on 403 model dies (the three corners and 400 drawn dies as in
-Model records) and are frozen. On those dies the mapping misses the model's corner by at most
-1.02% (rms 0.26%). The model bench feeds the mapping the transistors' readings at the pins (biquad2
-extracted) and compares its answer with the transistors' corner in normal mode:
+``model/testmode.py`` holds steps 2 to 4, with the coefficients of ``model/mapping.toml``. They were
+fitted by ``model/derive_mapping.py`` on 403 model dies (the three corners and 400 dies drawn around
+them) and are frozen. On those dies the mapping misses the model's corner by at most 0.74% (rms
+0.23%). The model bench feeds the mapping the transistors' readings at the pins (biquad2 extracted)
+and compares its answer with the transistors' corner in normal mode, given in "Error and noise
+model":
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (model run)
+   * - Figure (``model`` bench, sign-off run)
      - tt
      - ss_cold
      - ff_hot
-   * - f1 (MHz)
-     - 14.29
-     - 12.68
-     - 14.87
-   * - fpk (MHz), hpk (dB)
-     - 21.90, 4.77
-     - 19.62, 5.21
-     - 23.66, 4.36
    * - mapped corner (MHz)
-     - 23.98
-     - 21.46
-     - 25.44
+     - 24.61
+     - 21.33
+     - 26.81
    * - against the transistors (row ``testmode_corner``, at most 5%)
-     - 0.17%
-     - 0.63%
-     - 0.43%
+     - 0.36%
+     - 0.36%
+     - 0.50%
 
-The fitted dies read f1 from 10.5 to 18.8 MHz, fpk from 18.4 to 25.6 MHz and hpk from 4.16 to
-5.75 dB. A die whose readings fall outside that range is outside the mapping's fit and must be
-rejected rather than mapped. The planted fault ``gain2_load_unit_count`` (six load units in each of
-gain2's load resistors instead of five) reads a peak of only 1.8 dB, and the mapping then misses its
-corner by 7.6 to 10.5%, which sign-off catches.
+Dies with low passives and slow transistors, or with low passives and typical transistors at -40 C,
+fail the checks of steps 2 and 3 and are rejected. The planted fault ``gain2_load_unit_count`` (six
+load units in each of gain2's load resistors instead of five) lowers K2 and biquad2's Q, and sign-off
+catches it through ``testmode_corner``.
 
 Range
 -----
@@ -492,7 +464,7 @@ process, supply, temperature and passives, without mismatch, and ``doc/pvt.rst``
 A point whose RC product alone puts the corner outside 20 to 31 MHz is exempt from the corner row,
 and 50 points are. At every other point the corner holds (lowest 20.42 MHz, ff, 1.62 V, 125 C).
 
-Over the grid, with biquad2 extracted:
+Over the grid, with biquad2 extracted and without mismatch:
 
 =============================  ==============================  ================================
 Row                            Worst point                     Figure
@@ -506,10 +478,13 @@ phase margin, ssf_p            fs, 1.62 V, -40 C, typical      55.4 degrees
 phase margin, ssf_n            fs, 1.62 V, -40 C, low          64.3 degrees
 =============================  ==============================  ================================
 
-HD3 misses the specification's -40 dBc at 5 points at 1.0 V input, all at 1.62 V and -40 C (four
-with low passives), and at 5 and 4 points at 0.9 V and 1.1 V. Every miss stands in
-``signoff/pending``. The processes still move the corner by up to -8.3% at one supply, temperature
-and passives corner, against the +-2% that the corner budget allows.
+HD3 misses the specification's -40 dBc at 5 points at 1.0 V input, all at 1.62 V and -40 C (four with
+low passives), and at 5 and 4 points at 0.9 V and 1.1 V. These figures, and the worst figures of
+``signoff/pending``, are those of nominal dies. With mismatch HD3 also fails at 1.62 V with typical
+transistors and typical passives at -40 C, and with fast transistors and low passives at 27 C, because
+a die's offsets push one half further into the short headroom of ssf_p's M2 and gain1's pair and tail.
+Every miss stands in ``signoff/pending``. The processes still move the corner by up to -8.3% at one
+supply, temperature and passives corner, against the +-2% that the corner budget allows.
 
 Temperature behaviour of the passives
 -------------------------------------
@@ -519,18 +494,17 @@ temperature coefficient in the simulated models (``libs.tech/combined``). The bo
 has +514 ppm/K there. The kit's source data give the head a coefficient of -430 ppm/K. Case V1 of the
 design review estimates from it an RC product of 1.276 times nominal at ss_cold, against the 1.210
 simulated. If the corner scaled with the RC product, that would lower it by about 5% at ss_cold and
-bring the lowest sample there (21.26 MHz in the sign-off run) near 20.2 MHz. Neither figure was
+bring the lowest sample there (21.13 MHz in the sign-off run) near 20.0 MHz. Neither figure was
 simulated.
 
 Layout
 ------
 
 biquad2 (gain2, ssf_n and the section's passives) is drawn in Magic from the kit's device generators
-and measures 410 x 306 um (125467 um2, bounding box of ``build/layout/biquad2.gds`` from ``make
-layout``). The block sign-off run reports no DRC error, an LVS match of 73 devices and 13 ports, and
-5178 fF of extracted wiring capacitance. Its phase margin of ssf_n's loop on the block alone is
-80.5, 60.1 and 80.0 degrees at tt, ss_cold and ff_hot (block sign-off run, extracted). The other
-blocks are not laid out.
+and measures 413.5 x 317.9 um (131468 um2, bounding box of ``build/layout/biquad2.gds`` from ``make
+layout``). The block sign-off run reports no DRC error and an LVS match. Its phase margin of ssf_n's
+loop on the block alone is 78.6, 76.4 and 78.7 degrees at tt, ss_cold and ff_hot (block sign-off run,
+extracted). The other blocks are not laid out.
 
 Not run
 -------
@@ -550,12 +524,14 @@ The following was not simulated or not built, and no figure in this datasheet co
   come up.
 * Mismatch beyond the rows that ask for it. The corner and peaking rows and the settling row run 5
   fixed-seed samples at each corner, the offset row 30 at tt and the supply run 5 at each corner.
-  Every other figure is nominal.
+  Every other figure is nominal, HD3 among them. With mismatch HD3 also fails at 1.62 V with typical
+  transistors and typical passives at -40 C, and with fast transistors and low passives at 27 C.
 * Mismatch on the grid. ``make pvt`` runs ``ac``, ``hd3``, ``noise`` and ``stability`` at every
   point without mismatch, and ``signoff/crossings.toml`` adds 5 samples of ``ac`` at its four points.
   Wake-up, power, power-down current, the test modes and the model were not run on the grid.
 * The model records (``doc/model_records.rst``) were made before the range was closed, and were not
   run again on the filter as it now stands.
+* The output common mode. No figure of it is given for the circuit as it stands.
 * Power at corners other than tt, and power-down current at corners other than ff_hot.
 * Distortion at other frequencies and levels than the HD3 row's 4 MHz and 400 mVpp, and IIP3 at
   corners other than tt.

@@ -64,14 +64,17 @@ the 50 points where the RC product alone puts it outside 20 to 31 MHz, and holds
 (lowest 20.42 MHz). Peaking, attenuation, noise and both loops' phase margins hold at every point
 (worst 0.638 dB, 43.6 dB, 481.4 uVrms, 55.4 degrees). HD3 misses at 1.62 V and -40 C: -38.25 dBc at
 worst (sf transistors, low passives), at 5 points with 1.0 V input and at 5 and 4 points at 0.9 V and
-1.1 V. The processes still move the corner by up to -8.3% at one supply, temperature and passives
-corner, against the +-2% of the corner budget. `signoff/crossings.toml` holds the grid's four worst
-points in sign-off, and `signoff/pending` lists every miss, the exempt points and their RC products.
+1.1 V. That worst figure is of a nominal die. With mismatch HD3 also fails at 1.62 V with typical
+transistors and typical passives at -40 C, and with fast transistors and low passives at 27 C. The
+processes still move the corner by up to -8.3% at one supply, temperature and passives corner, against
+the +-2% of the corner budget. `signoff/crossings.toml` holds the grid's four worst points in sign-off,
+and `signoff/pending` lists every miss, the exempt points and their RC products.
 
 The input common mode is 0.9 V to 1.1 V, with rows of the corner and HD3 at both ends at every lock
-corner. The supply rejection (`psrr`) and the offset were last run before the range was closed (figures
-in `doc/design_notes.rst`). The noise by block is in `doc/noise.rst`, and the sections' pole
-frequencies and Q at the lock corners and at the grid's worst points in `doc/corner_budget.rst`.
+corner. The supply rejection (`psrr`) was last run before the range was closed (figures in
+`doc/design_notes.rst`). The noise by block is in `doc/noise.rst`, from `make noise-table` at commit
+cc24b6a, which was not run again on the circuit as it stands. The sections' pole frequencies and Q at the
+lock corners and at the grid's worst points are in `doc/corner_budget.rst`.
 
 Supply current at tt and 1.8 V by block, as each cell's bias sets it. Only the total is measured (`power`),
 and the bias lines are the remainder.
@@ -93,9 +96,9 @@ and the bias lines are the remainder.
 | 1 | pd_b, tst | pole and biquad1 through the test TG, gain2 and ssf_n off |
 | 2 | pd_b, en2, flat | biquad2 behind biquad1 as a flat buffer, with C0, C1 and C2 opened |
 
-The `testmode` bench compares each reading with its section in place. Mode 2 shows biquad2's peak
-within 1.4% of its frequency in place. Mode 1 reads the first section's -3 dB frequency 8.6%, 5.1% and
-12.1% low at tt, ss_cold and ff_hot, because the pins load out1.
+The `testmode` bench compares each reading with its section in place. Mode 2 shows biquad2's own peak,
+whose frequency error against the section in place is in the results above. Mode 1 reads the first
+section's -3 dB frequency lower than in place, because the pins load out1.
 
 ## Model and production test
 
